@@ -1,0 +1,322 @@
+"""Measurements on texwur transient and noise records."""
+
+import math
+import warnings
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHMS = 50.0
+FOLDING_25PCT = math.pi ** 2 / 8
+HELD_ON_REFERRAL = math.pi ** 2 / 2
+
+
+class MeasurementError(ValueError):
+    """A record that cannot give the figure asked of it."""
+
+
+def db20(x):
+    return 20.0 * math.log10(x)
+
+
+# RECORDS
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file into (time, [columns...]).
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns. Every time column must be the same.
+    """
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasurementError(
+            f"{path}: expected {2 * columns} columns and several rows, got {data.shape}")
+    time = data[:, 0]
+    for k in range(1, columns):
+        if not np.array_equal(data[:, 2 * k], time):
+            raise MeasurementError(f"{path}: time column {k} differs from the first")
+    if not np.all(np.diff(time) >= 0) or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: time not monotonic or values not finite")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def _window(time, start, stop):
+    if stop <= start:
+        raise MeasurementError("empty window")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasurementError(
+            f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+
+
+# SPECTRAL BINS
+
+def complex_bin(time, signal, freq, start, stop):
+    """Coherent bin X(f)/N of a record over [start, stop].
+
+    The window must hold a whole number of cycles of every tone in the record.
+    A complex tone A*exp(j*2*pi*f*t) reads A, a real cosine of amplitude A
+    reads A/2 at +f. The integral follows the simulator's own time steps.
+    """
+    _window(time, start, stop)
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, np.real(signal)) + 1j * np.interp(grid, time, np.imag(signal))
+    kernel = values * np.exp(-2j * math.pi * freq * grid)
+    return np.trapezoid(kernel, grid) / (stop - start)
+
+
+def tone_amplitude(time, signal, freq, start, stop):
+    """Amplitude of a real tone, twice the magnitude of its complex bin."""
+    if np.iscomplexobj(signal):
+        raise MeasurementError("tone_amplitude takes a real record")
+    return 2.0 * abs(complex_bin(time, signal, freq, start, stop))
+
+
+# PORT MATCH
+
+def s11_db(time, voltage, current, freq, start, stop, reference=SOURCE_OHMS):
+    """Input reflection from port voltage and the current flowing into the port."""
+    v = complex_bin(time, voltage, freq, start, stop)
+    i = complex_bin(time, current, freq, start, stop)
+    if abs(i) == 0:
+        raise MeasurementError("no port current at the tone")
+    z = v / i
+    return db20(abs((z - reference) / (z + reference)))
+
+
+# SIDEBAND AND REJECTION
+
+def sideband_db(time, baseband_i, baseband_q, f_if, start, stop):
+    """Wanted bin of I + jQ at +f_if over its image at -f_if."""
+    z = np.asarray(baseband_i) + 1j * np.asarray(baseband_q)
+    wanted = abs(complex_bin(time, z, f_if, start, stop))
+    image = abs(complex_bin(time, z, -f_if, start, stop))
+    if wanted == 0 and image == 0:
+        raise MeasurementError("no signal at either sideband")
+    if image == 0:
+        return math.inf
+    return db20(wanted / image)
+
+
+def image_ratio(wanted, image):
+    """I/Q image ratio K2/conj(K1) from the bins of one tone at +f and -f.
+
+    The tone a gives K1*a at +f and K2*conj(a) at -f, so the ratio of the
+    image bin to the conjugate of the wanted bin does not depend on the
+    tone's phase.
+    """
+    if wanted == 0:
+        raise MeasurementError("no wanted bin for the image ratio")
+    return image / np.conj(wanted)
+
+
+def separate_tones(upper, lower, ratio):
+    """Undo the I/Q image between two tones at +f and -f.
+
+    upper and lower are the bins at +f and -f. Each holds its own tone's
+    phasor plus the other tone's image, X(+f) = P + r*conj(M) and
+    X(-f) = M + r*conj(P). Returns the phasors (P, M).
+    """
+    det = 1.0 - abs(ratio) ** 2
+    if det < 1e-3:
+        raise MeasurementError("image ratio too near 1 to separate the tones")
+    p = (upper - ratio * np.conj(lower)) / det
+    m = (lower - ratio * np.conj(upper)) / det
+    return p, m
+
+
+def rejection(time, baseband_i, baseband_q, f_wanted, f_reject, start, stop,
+              amplitude_wanted=1.0, amplitude_upper=1.0, amplitude_lower=1.0):
+    """Rejection in dB with the gains it rests on.
+
+    The wanted tone sits at +f_wanted of I + jQ, the out-of-band pair at
+    +f_reject and -f_reject. Gains are bin magnitudes over the tones' own
+    amplitudes, so tones of unequal amplitude may be used.
+    """
+    z = np.asarray(baseband_i) + 1j * np.asarray(baseband_q)
+    wanted = complex_bin(time, z, f_wanted, start, stop)
+    ratio = image_ratio(wanted, complex_bin(time, z, -f_wanted, start, stop))
+    upper, lower = separate_tones(complex_bin(time, z, f_reject, start, stop),
+                                  complex_bin(time, z, -f_reject, start, stop), ratio)
+    gain_wanted = abs(wanted) / amplitude_wanted
+    gain_upper = abs(upper) / amplitude_upper
+    gain_lower = abs(lower) / amplitude_lower
+    worst = max(gain_upper, gain_lower)
+    if worst == 0:
+        raise MeasurementError("no signal at the rejection tones")
+    return {
+        "rejection_db": db20(gain_wanted / worst),
+        "gain_upper_db": db20(gain_upper) if gain_upper else -math.inf,
+        "gain_lower_db": db20(gain_lower) if gain_lower else -math.inf,
+        "image_ratio_db": db20(abs(ratio)) if ratio else -math.inf,
+    }
+
+
+# WAKE
+
+def wake_time(time, baseband_i, baseband_q, f_if, enable_time, fit_span=0.5e-6, band_db=1.0):
+    """Time from enable until the baseband stays within band_db of its settled value.
+
+    A*exp(jwt) + B*exp(-jwt) + C is fitted to I + jQ over the last fit_span.
+    C is taken from the whole record and the image is removed as an I/Q
+    error, w = z - r*conj(z) with r = B/conj(A), which holds while the tone
+    and its image rise together. |w| is judged against its settled value
+    |A|*(1 - |r|^2). The record must hold still over the fitted span.
+    """
+    time = np.asarray(time)
+    z = np.asarray(baseband_i) + 1j * np.asarray(baseband_q)
+    stop = time[-1]
+    start = stop - fit_span
+    if start <= enable_time:
+        raise MeasurementError("record too short to fit a settled span after enable")
+    fit = time >= start
+    if np.count_nonzero(fit) < 20:
+        raise MeasurementError("too few points in the fitted span")
+    omega = 2 * math.pi * f_if
+    basis = np.column_stack([np.exp(1j * omega * time), np.exp(-1j * omega * time),
+                             np.ones_like(time)])
+    coefficients, *_ = np.linalg.lstsq(basis[fit], z[fit], rcond=None)
+    a, b, c = coefficients
+    if abs(a) == 0:
+        raise MeasurementError("no wanted tone in the settled span")
+    ratio = image_ratio(a, b)
+    if abs(ratio) >= 0.5:
+        raise MeasurementError("image too large to remove from the wake record")
+    centred = z - c
+    envelope = np.abs(centred - ratio * np.conj(centred))
+    settled = abs(a) * (1 - abs(ratio) ** 2)
+    low = settled * 10 ** (-band_db / 20)
+    high = settled * 10 ** (band_db / 20)
+    outside = (envelope < low) | (envelope > high)
+    after = time >= enable_time
+    if np.any(outside & fit):
+        raise MeasurementError("the baseband does not settle within the record")
+    late = np.nonzero(outside & after)[0]
+    if late.size == 0:
+        return 0.0
+    k = late[-1]
+    return _crossing_after(time, envelope, k, low, high) - enable_time
+
+
+def _crossing_after(time, envelope, k, low, high):
+    """Interpolated time at which the envelope re-enters the band after sample k."""
+    level = low if envelope[k] < low else high
+    t0, t1 = time[k], time[k + 1]
+    e0, e1 = envelope[k], envelope[k + 1]
+    if e1 == e0:
+        return t1
+    return t0 + (level - e0) * (t1 - t0) / (e1 - e0)
+
+
+def crossing_time(time, signal, level, rising=True):
+    """First interpolated time at which signal crosses level in the given direction."""
+    edges = rising_edges(time, signal, level) if rising else rising_edges(time, -np.asarray(signal), -level)
+    if edges.size == 0:
+        raise MeasurementError("the signal never crosses the level")
+    return edges[0]
+
+
+# LO PHASES
+
+def rising_edges(time, signal, level):
+    """Interpolated times at which signal rises through level."""
+    signal = np.asarray(signal)
+    below = signal < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def high_intervals(time, signal, level):
+    """(rise, fall) pairs of a signal at level, pulses cut by the record's ends dropped."""
+    rises = rising_edges(time, signal, level)
+    falls = rising_edges(time, -np.asarray(signal), -level)
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
+                   min_width=0.20, max_width=0.25):
+    """Count LO cycles in which a four-phase set breaks order, overlap or width.
+
+    A cycle runs from one rising edge of phase 0 to the next. It fails when
+    phases 1 to 3 do not each rise once, in order, inside it; when two
+    phases are above vdd/2 at once; or when a pulse that starts in it is
+    narrower than min_width or wider than max_width of the LO period.
+    Returns (failures, cycles).
+    """
+    if len(phases) != 4:
+        raise MeasurementError("four phases expected")
+    time = np.asarray(time)
+    period = 1.0 / f_lo
+    level = vdd / 2
+    pulses = [[p for p in high_intervals(time, v, level) if p[0] >= start] for v in phases]
+    starts = [p[0] for p in pulses[0]]
+    cycles = len(starts) - 1
+    expected = int((time[-1] - start) * f_lo) - 1
+    if cycles < min_cycles or cycles < expected - 1:
+        # a stuck or missing phase 0 leaves no cycles to judge, so every expected one fails
+        if expected < min_cycles:
+            raise MeasurementError(f"record holds {expected} LO cycles, fewer than {min_cycles}")
+        return expected, expected
+    every = sorted((rise, fall, k) for k, set_ in enumerate(pulses) for rise, fall in set_)
+    failures = 0
+    for n in range(cycles):
+        begin, end = starts[n], starts[n + 1]
+        inside = [p for p in every if begin <= p[0] < end]
+        order = [k for _, _, k in inside]
+        bad = order != [0, 1, 2, 3]
+        for rise, fall, _ in inside:
+            width = (fall - rise) / period
+            bad |= not (min_width <= width <= max_width)
+        latest_fall = -math.inf
+        for rise, fall, _ in inside:
+            bad |= rise < latest_fall
+            latest_fall = max(latest_fall, fall)
+        following = [p for p in every if p[0] >= end]
+        if inside and following and following[0][0] < inside[-1][1]:
+            bad = True
+        failures += bool(bad)
+    return failures, cycles
+
+
+# NOISE FIGURE ESTIMATE
+
+def noise_figure(source_density, lna_density, post_density, bank_loss):
+    """Noise figure estimate of the switching chain and its terms.
+
+    The densities are output noise power densities (V^2/Hz) of one .noise run
+    with the bank held off and one mixer phase held on, split by where the
+    noise comes from: the 50-ohm source, the LNA and bias, and the mixer and
+    buffers. bank_loss is the in-band voltage gain with the bank running
+    over the gain with it held off.
+    """
+    for name, value in (("source", source_density), ("lna", lna_density),
+                        ("post", post_density), ("bank_loss", bank_loss)):
+        if not (value is not None and math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{name} term is missing or not a finite positive number")
+    if source_density == 0 or bank_loss == 0:
+        raise MeasurementError("source noise or bank gain is zero")
+    f_lna = (source_density + lna_density) / source_density
+    f_lna_part = f_lna / bank_loss ** 2 * FOLDING_25PCT
+    f_post = post_density / source_density * HELD_ON_REFERRAL
+    total = f_lna_part + f_post
+    return {
+        "nf_db": 10 * math.log10(total),
+        "f_lna": f_lna,
+        "bank_loss_db": db20(bank_loss),
+        "folding": FOLDING_25PCT,
+        "f_lna_part": f_lna_part,
+        "f_post_held": post_density / source_density,
+        "held_on_referral": HELD_ON_REFERRAL,
+        "f_post": f_post,
+    }
