@@ -8,7 +8,6 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 50.0
 FOLDING_25PCT = math.pi ** 2 / 8
-HELD_ON_REFERRAL = math.pi ** 2 / 2
 
 
 class MeasurementError(ValueError):
@@ -291,24 +290,28 @@ def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
 
 # NOISE FIGURE ESTIMATE
 
-def noise_figure(source_density, lna_density, post_density, bank_loss):
+def noise_figure(f_lna, bank_loss, post_density, switching_gain, temperature_c):
     """Noise figure estimate of the switching chain and its terms.
 
-    The densities are output noise power densities (V^2/Hz) of one .noise run
-    with the bank held off and one mixer phase held on, split by where the
-    noise comes from: the 50-ohm source, the LNA and bias, and the mixer and
-    buffers. bank_loss is the in-band voltage gain with the bank running
-    over the gain with it held off.
+    f_lna is the LNA's noise factor from .noise with the bank held off.
+    bank_loss is the in-band conversion gain with the bank running over the
+    gain with it held off. post_density is the baseband output noise
+    (V^2/Hz) of the mixer and buffers from .noise with one mixer phase held
+    on, and switching_gain the conversion gain from the source's open-circuit
+    voltage to the same output with the LO running, so the held-on noise is
+    referred through the switching gain. The LNA's noise folds from the odd
+    LO harmonics by pi^2/8.
     """
-    for name, value in (("source", source_density), ("lna", lna_density),
-                        ("post", post_density), ("bank_loss", bank_loss)):
-        if not (value is not None and math.isfinite(value) and value >= 0):
-            raise MeasurementError(f"{name} term is missing or not a finite positive number")
-    if source_density == 0 or bank_loss == 0:
-        raise MeasurementError("source noise or bank gain is zero")
-    f_lna = (source_density + lna_density) / source_density
+    terms = (("f_lna", f_lna), ("bank_loss", bank_loss), ("post_density", post_density),
+             ("switching_gain", switching_gain), ("temperature_c", temperature_c))
+    for name, value in terms:
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{name} is missing or not finite")
+    if f_lna < 1 or bank_loss <= 0 or post_density < 0 or switching_gain <= 0:
+        raise MeasurementError("noise terms out of range")
+    source_density = 4 * BOLTZMANN * (temperature_c + 273.15) * SOURCE_OHMS
     f_lna_part = f_lna / bank_loss ** 2 * FOLDING_25PCT
-    f_post = post_density / source_density * HELD_ON_REFERRAL
+    f_post = post_density / (source_density * switching_gain ** 2)
     total = f_lna_part + f_post
     return {
         "nf_db": 10 * math.log10(total),
@@ -316,7 +319,6 @@ def noise_figure(source_density, lna_density, post_density, bank_loss):
         "bank_loss_db": db20(bank_loss),
         "folding": FOLDING_25PCT,
         "f_lna_part": f_lna_part,
-        "f_post_held": post_density / source_density,
-        "held_on_referral": HELD_ON_REFERRAL,
         "f_post": f_post,
+        "switching_gain_db": db20(switching_gain),
     }

@@ -1,0 +1,40 @@
+texwur receiver chain: match, gain, rejection, sideband and power
+.include $ROOT/spice/texwur.spice
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iref 0 ibias 20u
+rref ibias 0 1meg
+
+* LO CLOCK AT 2 FLO, 50 PS 10-90 EDGES, 100 OHM
+.param tclk={0.5/flo} tedge=62.5p
+vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclkp clkp_src clk_p 100
+rclkn clkn_src clk_n 100
+
+* 50 OHM SOURCE, WANTED TONE AND THE REJECTION PAIR
+.param amp=2m
+vwant s1 0 sin(0 {amp} {flo+2e6})
+vupper s2 s1 sin(0 {amp} {flo+20e6})
+vlower s3 s2 sin(0 {amp} {flo-20e6})
+rsrc s3 port 50
+vport port rf_in 0
+
+* DETECTOR LOAD
+cip bb_ip 0 1p
+cin bb_in 0 1p
+cqp bb_qp 0 1p
+cqn bb_qn 0 1p
+
+xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
+
+.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vport) i(vdd) v(clkp_src) i(vclkp) v(clkn_src) i(vclkn) v(ibias)
+.control
+set num_threads=1
+tran 40p 2.2u
+wrdata rx_baseband.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+wrdata rx_port.txt v(rf_in) i(vport) i(vdd) v(clkp_src) i(vclkp) v(clkn_src) i(vclkn) v(ibias)
+.endc
+.end

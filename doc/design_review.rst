@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand. A second review of the plan later added one
+case on the rejection measurement. The table keeps each fault that held,
+what was changed, and the test or run that covers it. Test names refer to
+``tests/test_measure.py``; runs are benches of ``signoff/texwur.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 0.4 mA common-gate buffer has an input resistance of 140 to 220 ohm.
+       Against LNA output resistances near 270 ohm only 51 to 64 % of the
+       LNA current reaches the mixer, and the gain falls to about 18 dB at
+       tt and 17 dB at ff.
+     - high
+     - C_mx of at least 10 pF on every mixer output, M1 near 1.2 mA with M2
+       scaled by two so that r_1 is near 540 ohm, and k_split budgeted from
+       both output resistances.
+     - rx at tt and ff, 868 MHz, prints k_split beside gain_db.
+   * - 2
+     - With the natural mixer map (q_p on mx1) a tone above the LO comes out
+       at the negative frequency of I + jQ, so the sideband reads about
+       -30 dB while every other row passes.
+     - high
+     - The mixer map is lna_p to i_p, q_n, i_n, q_p on mx0 to mx3, and the
+       LO bench checks the order of mx0 to mx3.
+     - ``test_sideband_sign_follows_the_mixer_map`` (a four-phase switching
+       model with both maps and a tone on either side of the LO);
+       lo.failures.
+   * - 3
+     - A transistor sink at X does not fit in 0.4 V at ss, -40 C, 1.7 V, and
+       a regular-threshold bank switch with its source at 0.4 V has half the
+       planned overdrive.
+     - medium
+     - R_X is a poly resistor near 330 ohm, and the bank switches are
+       nfet_01v8_lvt sized at ss, 85 C, 1.7 V.
+     - nf at ss prints each term. The front bench, which prints the on
+       resistance at the real X voltage, comes with the drawn LNA and is on
+       the pending list.
+   * - 4
+     - One routine for real and complex bins makes the +/-20 MHz gains read
+       6.02 dB high, so 17.5 dB of rejection prints 11.5 dB.
+     - medium
+     - All rejection gains come from complex bins of I + jQ, each X(f)/N.
+     - ``test_rejection_uses_complex_bins``,
+       ``test_rejection_picks_the_worse_tone_in_either_order``,
+       ``test_real_tone_reads_half_in_bin_and_whole_in_amplitude``.
+   * - 5
+     - The envelope of I + jQ ripples with the I/Q image and the offset, so
+       wake has no value on a chain that woke in 600 ns.
+     - high
+     - Fit A e^(jwt) + B e^(-jwt) + C over the last 0.5 us, take C out of the
+       whole record and the image out as an I/Q error, then judge the rest
+       against 1 dB of its settled value. Removing the image as an I/Q error
+       rather than as a fixed phasor keeps the fit exact while the image
+       rises with the tone.
+     - ``test_wake_of_first_order_rise`` (200 +/- 5 ns at 0 and 90 degrees),
+       ``test_wake_with_an_image_that_does_not_rise``,
+       ``test_wake_that_never_settles_fails``.
+   * - 6
+     - In sleep the CS branch of minimum-length devices leaks 42 to 430 nA
+       at ff, 85 C, 1.9 V, against 40 nA budgeted.
+     - high
+     - Every path from vdd to vss holds one low-leakage device (thick oxide
+       or pfet_01v8_hvt at L of 0.5 um or more). The LO domain sits behind a
+       pfet_01v8_hvt header rather than a footer, so that the drivers'
+       outputs fall to vss with their clamps instead of floating high.
+     - sleep at ff, 85 C, 1.9 V prints each branch's current.
+   * - 7
+     - Halving M2 as a planted model fault moves the gain 2.5 dB and the NF
+       by 0 to 2.5 dB, so no row is sure to fail, and model agreement cannot
+       see it.
+     - high
+     - The model fault is cb_load, one R_B at a tenth of its length, caught
+       by the model bench's own test.
+     - Comes with the model; listed as pending.
+   * - 8
+     - Each 20 MHz bin holds its own tone and the other tone's I/Q image, so
+       10.5 dB of true rejection can print 12.2 dB.
+     - medium
+     - The 2 x 2 system is solved with the image ratio measured on the
+       wanted tone in the same run.
+     - ``test_rejection_removes_a_large_image_at_any_phase`` (15 dB image,
+       four tone phases, within 0.2 dB).
+   * - 9
+     - X steps 0.4 V at wake and kicks M2's gate through C_F. With
+       R_F C_F = 100 ns the wake budget reaches 760 ns at tt and 860 ns at ss.
+     - medium
+     - R_F C_F of 30 ns or less, and each line of the wake budget counts 2.3
+       to 2.8 time constants.
+     - wake at every corner.
+   * - 10
+     - A PMOS source and a 0.4 mA sink in each buffer give a noise
+       conductance near 3.1 mS and an NF near 10 dB.
+     - high
+     - The buffer runs on R_B's DC alone with a resistor at its input, and M2
+       is scaled by two.
+     - nf at every corner and both LO frequencies prints each term.
+   * - 11
+     - With one phase held on the transfer is pi/sqrt(2) times the switching
+       gain, so referring the buffer noise through it reads 6.9 dB low.
+     - medium
+     - The held-on output noise is referred through the switching
+       conversion gain, measured in a transient of the same chain.
+     - ``test_buffer_noise_is_referred_through_the_switching_gain``.
+   * - R2.1
+     - The image ratio X(-2)/X(+2) lacks a conjugate, so it is off by twice
+       the phase of the wanted bin. At 90 degrees a 9 dB true rejection
+       reads 12.1 dB and passes.
+     - high
+     - The ratio is X(-2)/conj(X(+2)), and the solve is for the +20 MHz
+       phasor and the conjugate of the -20 MHz phasor.
+     - ``test_image_ratio_without_conjugate_would_miss``,
+       ``test_rejection_removes_a_large_image_at_any_phase``.

@@ -1,0 +1,38 @@
+.subckt bias en ibias en_h en_l vdd_lo ib_cg ib_cs ib_cb0 ib_cb1 ib_cb2 ib_cb3 vdd vss
+
+* ENABLE BUFFERS
+* hvt PMOS at L = 0.5 keep every inverter inside the sleep budget
+xpen1 en_b en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnen1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpen2 en_h en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnen2 en_h en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* en_l carries the header gate (about 5 pF), the LNA load gates and the clamps
+xpen3 en_l en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=45.16 ps=56.45
+xnen3 en_l en_h vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* REFERENCE MIRROR
+* thick-oxide NMOS, so the path through the PMOS pull-up below stays off in sleep
+xnref ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnmir pref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ibias floats in sleep once the bench lets go of it
+xnoff ibias en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS OUTPUT MIRRORS
+* 20 uA unit at L = 1 for matching, hvt for leakage
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpoff pref en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcg ib_cg pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcs ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10 uA for each buffer replica
+xpcb0 ib_cb0 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcb1 ib_cb1 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcb2 ib_cb2 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcb3 ib_cb3 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* supply filter on the mirror gate
+xcref pref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* LO DOMAIN SLEEP SWITCH
+xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1000 l=0.5 nf=40 ad=145 as=150.8 pd=1020 ps=1061
+xcdec vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+.ends

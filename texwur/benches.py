@@ -1,0 +1,151 @@
+"""Post scripts of the texwur benches: python3 -m texwur.benches BENCH.
+
+Each reads the records that its deck wrote into $SIGNOFF_DIR and prints
+its figures as 'name = value'. A record that is missing or cannot give a
+figure ends the script with an error, so the run fails.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from texwur import measure
+
+F_IF = 2e6
+F_REJECT = 20e6
+IBIAS = 20e-6
+WINDOW = 1e-6
+
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
+    flo = os.environ.get("SIGNOFF_FLO")
+    return folder, vdd, float(flo) if flo else None
+
+
+def last_window(time, span=WINDOW):
+    stop = time[-1]
+    return stop - span, stop
+
+
+def mean(time, signal, start, stop):
+    return float(np.real(measure.complex_bin(time, signal, 0.0, start, stop)))
+
+
+def emf(time, voltage, current, freq, start, stop):
+    """Open-circuit phasor of the 50-ohm source from port voltage and current."""
+    return measure.complex_bin(time, voltage + measure.SOURCE_OHMS * current, freq, start, stop)
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def rx():
+    folder, vdd, flo = environment()
+    time, (ip, in_, qp, qn) = measure.read_wrdata(folder / "rx_baseband.txt", 4)
+    ptime, (port_v, port_i, supply_i, clkp_v, clkp_i, clkn_v, clkn_i, ibias_v) = \
+        measure.read_wrdata(folder / "rx_port.txt", 8)
+    if not np.array_equal(time, ptime):
+        raise measure.MeasurementError("baseband and port records differ in time")
+    start, stop = last_window(time)
+    i_diff, q_diff = ip - in_, qp - qn
+
+    f_want = flo + F_IF
+    source = {f: abs(emf(time, port_v, port_i, f, start, stop))
+              for f in (f_want, flo + F_REJECT, flo - F_REJECT)}
+    # a tone at f_LO + f lands at +f of I + jQ, and the bins read the whole source amplitude
+    reject = measure.rejection(time, i_diff, q_diff, F_IF, F_REJECT, start, stop,
+                               amplitude_wanted=source[f_want],
+                               amplitude_upper=source[flo + F_REJECT],
+                               amplitude_lower=source[flo - F_REJECT])
+    gain = measure.tone_amplitude(time, i_diff, F_IF, start, stop) / source[f_want]
+    figures = {
+        "s11_db": measure.s11_db(time, port_v, port_i, f_want, start, stop),
+        "gain_db": measure.db20(gain),
+        "gain_q_db": measure.db20(measure.tone_amplitude(time, q_diff, F_IF, start, stop) / source[f_want]),
+        "sideband_db": measure.sideband_db(time, i_diff, q_diff, F_IF, start, stop),
+        "rejection_db": reject["rejection_db"],
+        "gain_upper_db": reject["gain_upper_db"],
+        "gain_lower_db": reject["gain_lower_db"],
+        "image_ratio_db": reject["image_ratio_db"],
+        "power_mw": -vdd * mean(time, supply_i, start, stop) * 1e3,
+        "clock_power_mw": -(mean(time, clkp_v * clkp_i, start, stop)
+                            + mean(time, clkn_v * clkn_i, start, stop)) * 1e3,
+        "ibias_power_mw": mean(time, ibias_v, start, stop) * IBIAS * 1e3,
+    }
+    report(figures)
+
+
+def wake():
+    folder, vdd, flo = environment()
+    time, (ip, in_, qp, qn, enable) = measure.read_wrdata(folder / "wake.txt", 5)
+    enable_time = measure.crossing_time(time, enable, vdd / 2)
+    start, stop = last_window(time)
+    i_diff, q_diff = ip - in_, qp - qn
+    report({
+        "wake_ns": measure.wake_time(time, i_diff, q_diff, F_IF, enable_time) * 1e9,
+        "sideband_db": measure.sideband_db(time, i_diff, q_diff, F_IF, start, stop),
+    })
+
+
+SLEEP_BRANCHES = ["bias", "lo", "lna", "cbuf"]
+
+
+def sleep():
+    folder, vdd, _ = environment()
+    time, currents = measure.read_wrdata(folder / "sleep.txt", len(SLEEP_BRANCHES))
+    start, stop = time[0] + 0.5 * (time[-1] - time[0]), time[-1]
+    branch = {name: -mean(time, current, start, stop) * 1e9 for name, current in zip(SLEEP_BRANCHES, currents)}
+    figures = {"idd_na": sum(branch.values())}
+    figures.update({f"idd_{name}_na": value for name, value in branch.items()})
+    report(figures)
+
+
+def lo():
+    folder, vdd, flo = environment()
+    time, waves = measure.read_wrdata(folder / "lo.txt", 8)
+    start = time[-1] - 105 / flo
+    bank, bank_cycles = measure.phase_failures(time, waves[:4], flo, vdd, start)
+    mixer, mixer_cycles = measure.phase_failures(time, waves[4:], flo, vdd, start)
+    widths = [fall - rise for wave in waves for rise, fall in measure.high_intervals(time, wave, vdd / 2)
+              if rise >= start]
+    report({
+        "failures": bank + mixer,
+        "bank_failures": bank,
+        "mixer_failures": mixer,
+        "cycles": min(bank_cycles, mixer_cycles),
+        "width_min_pct": 100 * min(widths) * flo,
+        "width_max_pct": 100 * max(widths) * flo,
+    })
+
+
+BENCHES = {"rx": rx, "wake": wake, "sleep": sleep, "lo": lo}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m texwur.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except measure.MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
