@@ -26,11 +26,11 @@ cqn bb_qn 0 1p
 xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
 
 * 20 ns of start-up, then 110 LO cycles to judge
-.param tstop={20n+110/flo}
+.csparam tstop={20n+110/flo}
 .save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.mx0) v(xdut.mx1) v(xdut.mx2) v(xdut.mx3)
 .control
 set num_threads=1
-tran 5p $&tstop
+tran 20p $&tstop
 wrdata lo.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.mx0) v(xdut.mx1) v(xdut.mx2) v(xdut.mx3)
 .endc
 .end
