@@ -25,13 +25,13 @@ cqp bb_qp 0 1p
 cqn bb_qn 0 1p
 
 * CHAIN
-xbias en ibias en_h en_l vdd_lo ib_cg ib_cs ib_cb0 ib_cb1 ib_cb2 ib_cb3 vdd_bias 0 bias
+xbias en ibias en_h en_l vdd_lo ib_cg ib_cs vb_cb vdd_bias 0 bias
 xlna rf_in lna_p lna_n ph0 ph1 ph2 ph3 ib_cg ib_cs en_l vdd_lna 0 lna
 xmix lna_p lna_n mx0 mx1 mx2 mx3 i_p i_n q_p q_n 0 mixer
-xcbip i_p bb_ip ib_cb0 en_l vdd_cb 0 cbuf
-xcbin i_n bb_in ib_cb1 en_l vdd_cb 0 cbuf
-xcbqp q_p bb_qp ib_cb2 en_l vdd_cb 0 cbuf
-xcbqn q_n bb_qn ib_cb3 en_l vdd_cb 0 cbuf
+xcbip i_p bb_ip vb_cb en_l vdd_cb 0 cbuf
+xcbin i_n bb_in vb_cb en_l vdd_cb 0 cbuf
+xcbqp q_p bb_qp vb_cb en_l vdd_cb 0 cbuf
+xcbqn q_n bb_qn vb_cb en_l vdd_cb 0 cbuf
 xlodiv clk_p clk_n lo_ckp lo_ckn lo_i lo_ib lo_q lo_qb vdd_lo_blocks 0 lodiv
 xphgen lo_ckp lo_ckn lo_i lo_ib lo_q lo_qb lo_p0b lo_p1b lo_p2b lo_p3b vdd_lo_blocks 0 phgen
 xlodrv lo_p0b lo_p1b lo_p2b lo_p3b ph0 ph1 ph2 ph3 mx0 mx1 mx2 mx3 en_l vdd_lo_blocks 0 lodrv

@@ -1,4 +1,4 @@
-.subckt bias en ibias en_h en_l vdd_lo ib_cg ib_cs ib_cb0 ib_cb1 ib_cb2 ib_cb3 vdd vss
+.subckt bias en ibias en_h en_l vdd_lo ib_cg ib_cs vb_cb vdd vss
 
 * ENABLE BUFFERS
 * hvt PMOS at L = 0.5 keep every inverter inside the sleep budget
@@ -23,13 +23,24 @@ xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xpoff pref en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcg ib_cg pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcs ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 10 uA for each buffer replica
-xpcb0 ib_cb0 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcb1 ib_cb1 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcb2 ib_cb2 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcb3 ib_cb3 pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 40 uA into the buffer replica
+xpcb0 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcb1 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * supply filter on the mirror gate
 xcref pref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* BUFFER GATE BIAS
+* One gate voltage serves all four buffers, so the replica's noise is common
+* to each differential pair and cancels at the baseband output.
+* replica of the buffer at the same current density, 40 uA against 170 uA
+xncbr rep_cb rep_cb rep_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=3.48 as=4.64 pd=25.16 ps=33.55
+* 11.7 kohm, 4.25 times the buffer's input resistor
+xrcbr0 rep_src rep_mid vss sky130_fd_pr__res_high_po w=1.41 l=22.95
+xrcbr1 rep_mid vss vss sky130_fd_pr__res_high_po w=1.41 l=22.95
+* LO feedthrough filter, 10 ns
+xrcbf rep_cb vb_cb vss sky130_fd_pr__res_high_po w=1.41 l=21.6
+xccbf vb_cb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xncboff vb_cb en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LO DOMAIN SLEEP SWITCH
 xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1000 l=0.5 nf=40 ad=145 as=150.8 pd=1020 ps=1061

@@ -1,17 +1,17 @@
 .subckt texwur rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd vss
 
 * BIAS AND SLEEP
-xbias en ibias en_h en_l vdd_lo ib_cg ib_cs ib_cb0 ib_cb1 ib_cb2 ib_cb3 vdd vss bias
+xbias en ibias en_h en_l vdd_lo ib_cg ib_cs vb_cb vdd vss bias
 
 * LNA WITH ITS INPUT BANK
 xlna rf_in lna_p lna_n ph0 ph1 ph2 ph3 ib_cg ib_cs en_l vdd vss lna
 
 * MIXER AND CURRENT BUFFERS
 xmix lna_p lna_n mx0 mx1 mx2 mx3 i_p i_n q_p q_n vss mixer
-xcbip i_p bb_ip ib_cb0 en_l vdd vss cbuf
-xcbin i_n bb_in ib_cb1 en_l vdd vss cbuf
-xcbqp q_p bb_qp ib_cb2 en_l vdd vss cbuf
-xcbqn q_n bb_qn ib_cb3 en_l vdd vss cbuf
+xcbip i_p bb_ip vb_cb en_l vdd vss cbuf
+xcbin i_n bb_in vb_cb en_l vdd vss cbuf
+xcbqp q_p bb_qp vb_cb en_l vdd vss cbuf
+xcbqn q_n bb_qn vb_cb en_l vdd vss cbuf
 
 * LO PATH
 xlodiv clk_p clk_n lo_ckp lo_ckn lo_i lo_ib lo_q lo_qb vdd_lo vss lodiv
@@ -41,6 +41,7 @@ cwbqp bb_qp vss 20f
 cwbqn bb_qn vss 20f
 cwcg ib_cg vss 20f
 cwcs ib_cs vss 20f
+cwcb vb_cb vss 60f
 cwenl en_l vss 100f
 
 .ends texwur

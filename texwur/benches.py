@@ -58,8 +58,9 @@ def rx():
     time, (ip, in_, qp, qn) = measure.read_wrdata(folder / "rx_baseband.txt", 4)
     ptime, (port_v, port_i, supply_i, clkp_v, clkp_i, clkn_v, clkn_i, ibias_v) = \
         measure.read_wrdata(folder / "rx_port.txt", 8)
-    if not np.array_equal(time, ptime):
-        raise measure.MeasurementError("baseband and port records differ in time")
+    stime, (drain_cg, drain_cs, mix_p0, mix_p1, mix_n0, mix_n1) = measure.read_wrdata(folder / "rx_split.txt", 6)
+    if not (np.array_equal(time, ptime) and np.array_equal(time, stime)):
+        raise measure.MeasurementError("the rx records differ in time")
     start, stop = last_window(time)
     i_diff, q_diff = ip - in_, qp - qn
 
@@ -72,6 +73,9 @@ def rx():
                                amplitude_upper=source[flo + F_REJECT],
                                amplitude_lower=source[flo - F_REJECT])
     gain = measure.tone_amplitude(time, i_diff, F_IF, start, stop) / source[f_want]
+    # share of the LNA's differential drain current that enters the mixer
+    drive = abs(measure.complex_bin(time, drain_cg - drain_cs, f_want, start, stop))
+    into_mixer = abs(measure.complex_bin(time, mix_p0 + mix_p1 - mix_n0 - mix_n1, f_want, start, stop))
     figures = {
         "s11_db": measure.s11_db(time, port_v, port_i, f_want, start, stop),
         "gain_db": measure.db20(gain),
@@ -81,6 +85,7 @@ def rx():
         "gain_upper_db": reject["gain_upper_db"],
         "gain_lower_db": reject["gain_lower_db"],
         "image_ratio_db": reject["image_ratio_db"],
+        "k_split": into_mixer / drive,
         "power_mw": -vdd * mean(time, supply_i, start, stop) * 1e3,
         "clock_power_mw": -(mean(time, clkp_v * clkp_i, start, stop)
                             + mean(time, clkn_v * clkn_i, start, stop)) * 1e3,
