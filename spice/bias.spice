@@ -43,7 +43,9 @@ xccbf vb_cb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xncboff vb_cb en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LO DOMAIN SLEEP SWITCH
-xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1000 l=0.5 nf=40 ad=145 as=150.8 pd=1020 ps=1061
+* 1200 um keeps vdd_lo above 1.65 V at ss while the drivers switch
+xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1200 l=0.5 nf=48 ad=174 as=181.2 pd=1214 ps=1264
+* 20 pF decoupling on the LO domain
 xcdec vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends

@@ -1,8 +1,7 @@
-* CLOCK RECEIVER AND DIVIDE-BY-TWO
 .subckt lodiv clk_p clk_n ckp ckn i ib q qb vdd_lo vss
 
 * RECEIVER
-xrxp1p rxp clk_p vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout 3 into the divider and gating branches; weak pull-down adds to the dead time
+xrxp1p rxp clk_p vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both branches; the weak pull-down adds to the dead time
 xrxp1n rxp clk_p vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xrxn1p rxn clk_n vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrxn1n rxn clk_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
@@ -19,7 +18,7 @@ xdlp1p dlp1 rxp vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 xdlp1n dlp1 rxp vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xdln1p dln1 rxn vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdln1n dln1 rxn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdlp2p dlp2 dlp1 vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-down 0.8 um sets the dead time (about 20 ps at tt)
+xdlp2p dlp2 dlp1 vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-down 0.8 um sets the dead time (about 18 ps at tt)
 xdlp2n dlp2 dlp1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xdln2p dln2 dln1 vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdln2n dln2 dln1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18

@@ -1,4 +1,3 @@
-* LO DRIVERS
 .subckt lodrv p0b p1b p2b p3b ph0 ph1 ph2 ph3 mx0 mx1 mx2 mx3 en_l vdd_lo vss
 
 * BANK DRIVERS
@@ -8,7 +7,7 @@ xbk0ap bk0a p0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0
 xbk0an bk0a p0b vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xbk0bp bk0b bk0a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ fanout 5 into the last stage
 xbk0bn bk0b bk0a vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xbk0cp ph0 bk0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ rise 55 ps at ss 85 C
+xbk0cp ph0 bk0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ rise 53 ps at ss, 1.7 V, 85 C
 xbk0cn ph0 bk0b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 xbk1ap bk1a p1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -65,8 +64,9 @@ xmx3cn mx3 mx3b vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=4 ad=1.667 as=2
 
 * SLEEP CLAMPS
 * en_l is high in sleep and comes from the vdd domain, so the clamps hold every switch gate at vss
-* after vdd_lo has collapsed.
-xclph0 ph0 en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against leakage only
+* after vdd_lo has collapsed. At sleep entry the driver that was high keeps its output up until
+* vdd_lo has drained through it and its clamp, which takes about 30 ns at ff.
+xclph0 ph0 en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclph1 ph1 en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclph2 ph2 en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclph3 ph3 en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,8 +1,8 @@
-* PHASE GATING
-* Each phase is one half period of the gating clock, picked by a divider output that stays steady
-* over that half: p0 = ckp.qb, p1 = ckn.i, p2 = ckp.q, p3 = ckn.ib. Both edges of a phase come from
-* the clock, so its width does not depend on the divider delays. Outputs are active low.
 .subckt phgen ckp ckn i ib q qb p0b p1b p2b p3b vdd_lo vss
+
+* Each phase is one half period of the gating clock, picked by a divider output that stays steady
+* over that half (p0 = ckp.qb, p1 = ckn.i, p2 = ckp.q, p3 = ckn.ib). Both edges of a phase come from
+* the clock, so its width does not depend on the divider delays. Outputs are active low.
 
 xg0pc p0b ckp vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-up balanced against the 2.1 um stack
 xg0ps p0b qb vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holder only: a strong one would end the phase early when the select falls

@@ -43,5 +43,15 @@ cwcg ib_cg vss 20f
 cwcs ib_cs vss 20f
 cwcb vb_cb vss 60f
 cwenl en_l vss 100f
+cwckp lo_ckp vss 10f
+cwckn lo_ckn vss 10f
+cwi lo_i vss 10f
+cwib lo_ib vss 10f
+cwq lo_q vss 10f
+cwqb lo_qb vss 10f
+cwp0 lo_p0b vss 10f
+cwp1 lo_p1b vss 10f
+cwp2 lo_p2b vss 10f
+cwp3 lo_p3b vss 10f
 
 .ends texwur
