@@ -36,7 +36,7 @@ xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vport) i(vdd) v(clkp_src) i(vclkp) v(clkn_src) i(vclkn) v(ibias)
 .control
 set num_threads=1
-tran 40p 1.5u
+tran 40p 1.3u
 wrdata rx_baseband.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 wrdata rx_port.txt v(rf_in) i(vport) i(vdd) v(clkp_src) i(vclkp) v(clkn_src) i(vclkn) v(ibias)
 wrdata rx_split.txt @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @c.xdut.xmix.xccp0.c1[i] @c.xdut.xmix.xccp1.c1[i] @c.xdut.xmix.xccn0.c1[i] @c.xdut.xmix.xccn1.c1[i]

@@ -2,8 +2,8 @@ texwur wake-up from sleep to a settled baseband
 .include $ROOT/spice/texwur.spice
 
 * SUPPLY AND CONTROL
-* en rises at 200 ns with a 1 ns edge, and ibias follows it through 1 Meg
-.param ton=200n
+* en rises at 100 ns with a 1 ns edge, and ibias follows it through 1 Meg
+.param ton=100n
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ton} 0 {ton+1n} {vdd})
 iref 0 ibias pwl(0 0 {ton} 0 {ton+1n} 20u)
@@ -31,7 +31,7 @@ xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(en)
 .control
 set num_threads=1
-tran 40p 2.5u
+tran 40p 1.7u
 wrdata wake.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(en)
 .endc
 .end

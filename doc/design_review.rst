@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second review of the plan later added one
-case on the rejection measurement. The table keeps each fault that held,
-what was changed, and the test or run that covers it. Test names refer to
+case on the rejection measurement (R2.1). The changes made in the first
+transistor cut, which are listed in the notes on plan changes, were then
+reviewed by one reviewer who got only the specification, the plan and those
+changes, and who worked cases by hand and with small ngspice checks of
+single devices (C1 to C3). The table keeps each fault, what was changed,
+and the test or run that covers it. Test names refer to
 ``tests/test_measure.py``; runs are benches of ``signoff/texwur.toml``.
 
 .. list-table::
@@ -121,3 +125,30 @@ what was changed, and the test or run that covers it. Test names refer to
        phasor and the conjugate of the -20 MHz phasor.
      - ``test_image_ratio_without_conjugate_would_miss``,
        ``test_rejection_removes_a_large_image_at_any_phase``.
+   * - C1
+     - The changes described the divider as two inverting TSPC stages in a
+       loop. With an even number of inversions the loop has two fixed
+       states and never divides.
+     - high
+     - The circuit has a loop inverter besides the two inverting stages,
+       three inversions in all, which the description left out. The text
+       now states it.
+     - lo.failures at 400 and 900 MHz at every corner, which counts every
+       cycle whose phases break order.
+   * - C2
+     - A 1.5 us rx run at the measured rate takes about 6.8 CPU-minutes, and
+       the 2.5 us wake deck about 11, so CI passes 30 minutes.
+     - medium
+     - rx settles 0.3 us from its operating point before the 1 us window,
+       and wake raises en at 100 ns and stops at 1.7 us.
+     - The CPU note records the measured time of one rx run and of CI.
+   * - C3
+     - With the reviewer's own sizes for M1 and M2 and the stated load
+       resistances, the open-circuit gains of the two LNA outputs differ by
+       3.5 dB and the gain falls 1.3 dB.
+     - low
+     - None. The case rests on device sizes that differ from the LNA's. The
+       LNA's own AC run at tt gave open-circuit gains of 6.10 (lna_p) and
+       6.34 (lna_n) at 870 MHz, and the chain's gain is 10 dB over its
+       limit.
+     - rx gain_db at every corner.

@@ -30,19 +30,21 @@ MIXER_PHASES = slice(3, 7)
 def top_variant(text, bank_off=False, mixer_held=False):
     """The top level with the bank's gates or the mixer's gates tied to a supply."""
     lines = []
+    found = {"lna": False, "mixer": False}
     for line in text.splitlines():
         words = line.split()
-        if words and words[-1] == "lna" and bank_off:
-            words[LNA_PHASES] = ["vss"] * 4
-            line = " ".join(words)
-        elif words and words[-1] == "mixer" and mixer_held:
-            words[MIXER_PHASES] = ["vdd", "vss", "vss", "vss"]
-            line = " ".join(words)
+        if words and words[-1] in found:
+            found[words[-1]] = True
+            if words[-1] == "lna" and bank_off:
+                words[LNA_PHASES] = ["vss"] * 4
+                line = " ".join(words)
+            elif words[-1] == "mixer" and mixer_held:
+                words[MIXER_PHASES] = ["vdd", "vss", "vss", "vss"]
+                line = " ".join(words)
         lines.append(line)
-    variant = "\n".join(lines) + "\n"
-    if bank_off and variant == text + "\n" * (not text.endswith("\n")):
-        raise measure.MeasurementError("no lna instance found in the top level")
-    return variant
+    if not all(found.values()):
+        raise measure.MeasurementError("the top level has no lna or no mixer instance")
+    return "\n".join(lines) + "\n"
 
 
 COMMON = """\
@@ -87,11 +89,10 @@ rsrc src rf_in 50
 .control
 set num_threads=1
 noise v(xdut.lna_p, xdut.lna_n) vwant lin 1 {tone:.9g} {tone:.9g}
-setplot noise1
-echo "lna_input_density = $&inoise_spectrum[0]"
-noise v(bb_ip, bb_in) vwant lin 1 {f_if:.6g} {f_if:.6g}
-setplot noise3
-echo "post_density = $&onoise_spectrum[0]"
+let lna_input_density = inoise_spectrum * inoise_spectrum
+print lna_input_density
+noise v(bb_ip, bb_in) vwant lin 1 {f_if:.6g} {f_if:.6g} 1
+print all
 .endc
 .end
 """
@@ -116,6 +117,31 @@ def conversion_gain(folder, name, common, tone):
     start, stop = time[-1] - 1e-6, time[-1]
     source = abs(measure.complex_bin(time, port_v + measure.SOURCE_OHMS * port_i, tone, start, stop))
     return measure.tone_amplitude(time, ip - in_, F_IF, start, stop) / source
+
+
+# Noise that the mixer and buffers add, with the buffers' gate bias. With one
+# phase held on, the baseband noise of the LNA and its bias also reaches the
+# output, which the running mixer would move to f_LO instead, so it is left out.
+POST_DEVICES = re.compile(r"\.xdut\.(xmix|xcb\w+|xbias\.(xpcb\w*|xncbr|xrcbr\w*|xrcbf))\.")
+
+
+def post_density(log):
+    """Sum of the mixer and buffer noise sources at the output, in V^2/Hz."""
+    sources = dict((name, float(value)) for name, value in
+                   re.findall(r"^(onoise\S*) += ([-+0-9.eE]+)\s*$", log, re.M))
+    total = sources.pop("onoise_spectrum", None)
+    if total is None or not sources:
+        raise measure.MeasurementError("noise contributions missing from the noise run")
+    # the elementary sources are the names that no other name extends
+    leaves = [n for n in sources
+              if not any(o != n and o.startswith((n + ".", n + "_")) for o in sources)]
+    every = sum(sources[n] ** 2 for n in leaves)
+    if abs(every - total ** 2) > 0.01 * total ** 2:
+        raise measure.MeasurementError("noise contributions do not add up to the total")
+    post = [n for n in leaves if POST_DEVICES.search(n)]
+    if not post:
+        raise measure.MeasurementError("no mixer or buffer noise sources found")
+    return sum(sources[n] ** 2 for n in post)
 
 
 def printed(log, name):
@@ -151,7 +177,7 @@ def main():
                                                tone=tone, f_if=F_IF))
     source_density = 4 * measure.BOLTZMANN * (temperature + 273.15) * measure.SOURCE_OHMS
     f_lna = printed(log, "lna_input_density") / source_density
-    post = printed(log, "post_density")
+    post = post_density(log)
     figures = measure.noise_figure(f_lna, running / held_off, post, running, temperature)
     figures["post_density_nv"] = math.sqrt(post) * 1e9
     for name, value in figures.items():
