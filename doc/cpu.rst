@@ -2,7 +2,7 @@ Simulation time
 ===============
 
 The budget is 4 CPU-minutes for one rx run at 868 MHz at tt, and about 23
-minutes for CI on 8 cores.
+minutes for CI on 8 cores. Both fit with the decks as committed.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ minutes for CI on 8 cores.
      - 3.1 min
      - the same command, on the deck as committed
    * - whole CI run (``.ci/run``)
-     - CI_TIME
-     - clean clone, empty HOME
+     - 107 min (14.8 min on 8 cores)
+     - clean clone, HOME set to a fresh folder; every bench at every corner
 
 The LO path is most of the cost. Alone with its twelve switch loads it took
 300 CPU-seconds for 2.2 us at 868 MHz, and ``.options chgtol=1e-13`` cut

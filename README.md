@@ -18,7 +18,27 @@ texwur is the RF front end of a wake-up receiver, a hard SKY130 macro. It takes 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/texwur.toml` (through `.ci/run` in a clean clone of commit cb516f9; the commits after it change documents only) on the transistor schematics with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout. Each row gives its worst value over the corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, R and C high) and ff (1.9 V, 85 C, R and C low), and the run that gave it.
+
+| Row | Limit | Worst | Run (bench, corner, f_LO) | Range over runs | Source |
+|---|---|---|---|---|---|
+| s11 | at most -8 dB | -11.3 dB | rx, ss, 868 MHz | -11.8 to -11.3 dB | schematic |
+| gain | at least 18 dB | 27.2 dB | rx, ff, 868 MHz | 27.2 to 30.9 dB | schematic |
+| rejection | at least 12 dB | 15.9 dB | rx, ff, 433 MHz | 15.9 to 19.6 dB | schematic |
+| wake | at most 1000 ns | 274 ns | wake, ss, 868 MHz | 141 to 274 ns | schematic |
+| sleep | at most 200 nA | 0.33 nA | sleep, ff, 85 C, 1.9 V | 0.29 to 0.33 nA | schematic |
+| power | at most 24 mW | 14.4 mW | rx, tt, 868 MHz | | schematic |
+| nf (estimate) | at most 9 dB | 7.8 dB | nf, ff, 868 MHz | 6.6 to 7.8 dB | schematic, .noise |
+| function_tt | at least 15 dB | 47.6 dB | rx, tt, 433 MHz | 47.6 to 59.7 dB | schematic |
+| function | at least 15 dB | 36.8 dB | rx, ss, 400 MHz | 36.8 to 62.2 dB | schematic |
+| function_mismatch | at least 15 dB | 35.5 dB | rx, tt, 868 MHz, mismatch sample 7 of 8 | 35.5 to 59.5 dB | schematic |
+| lo_logic | 0 failures | 0 | lo, all corners, 400 and 900 MHz | | schematic |
+| model_agreement | at most 1 dB | not built | | | pending |
+| oob_iip3 (stretch) | at least 0 dBm | not built | | | pending |
+
+The rx bench also prints k_split, the share of the LNA's differential drain current that enters the mixer: 0.69 at tt and 0.67 at ff, 868 MHz (budget 0.72). The noise figure is an estimate, because ngspice has no periodic noise analysis: the LNA's noise factor from .noise with the bank held off, the bank's in-band loss from transients with the bank running and held off, the mixer and buffer noise from .noise with one mixer phase held on and referred through the switching gain measured in a transient, and pi^2/8 for the 25 % mixer's folding. Active power excludes the clock sources (about 0.01 mW) and ibias (0.02 mW), which the rx bench prints apart.
+
+Open items are listed in `signoff/pending`: the model and its row, the drawn LNA with its own configuration and front bench, the crossing runs and the four planted faults.
 
 ## Ports
 
