@@ -351,3 +351,12 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "none.txt", 2)
+
+
+# BENCH RECORDS
+
+def test_record_cut_short_fails():
+    from texwur import benches
+    benches.complete(np.array([0.0, 1.3e-6]), 1.3e-6)
+    with pytest.raises(MeasurementError):
+        benches.complete(np.array([0.0, 1.2e-6]), 1.3e-6)

@@ -17,6 +17,11 @@ from texwur import measure
 F_IF = 2e6
 F_REJECT = 20e6
 IBIAS = 20e-6
+
+# stop times of the decks; a record cut short by the simulator fails
+RX_STOP = 1.3e-6
+WAKE_STOP = 1.7e-6
+LO_SETTLE, LO_CYCLES = 20e-9, 110
 WINDOW = 1e-6
 
 
@@ -28,6 +33,11 @@ def environment():
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
     flo = os.environ.get("SIGNOFF_FLO")
     return folder, vdd, float(flo) if flo else None
+
+
+def complete(time, stop):
+    if time[-1] < stop * (1 - 1e-6):
+        raise measure.MeasurementError(f"record ends at {time[-1]:g} s, before the deck's stop at {stop:g} s")
 
 
 def last_window(time, span=WINDOW):
@@ -56,6 +66,7 @@ def report(figures):
 def rx():
     folder, vdd, flo = environment()
     time, (ip, in_, qp, qn) = measure.read_wrdata(folder / "rx_baseband.txt", 4)
+    complete(time, RX_STOP)
     ptime, (port_v, port_i, supply_i, clkp_v, clkp_i, clkn_v, clkn_i, ibias_v) = \
         measure.read_wrdata(folder / "rx_port.txt", 8)
     stime, (drain_cg, drain_cs, mix_p0, mix_p1, mix_n0, mix_n1) = measure.read_wrdata(folder / "rx_split.txt", 6)
@@ -97,6 +108,7 @@ def rx():
 def wake():
     folder, vdd, flo = environment()
     time, (ip, in_, qp, qn, enable) = measure.read_wrdata(folder / "wake.txt", 5)
+    complete(time, WAKE_STOP)
     enable_time = measure.crossing_time(time, enable, vdd / 2)
     start, stop = last_window(time)
     i_diff, q_diff = ip - in_, qp - qn
@@ -122,6 +134,7 @@ def sleep():
 def lo():
     folder, vdd, flo = environment()
     time, waves = measure.read_wrdata(folder / "lo.txt", 8)
+    complete(time, LO_SETTLE + LO_CYCLES / flo)
     start = time[-1] - 105 / flo
     bank, bank_cycles = measure.phase_failures(time, waves[:4], flo, vdd, start)
     mixer, mixer_cycles = measure.phase_failures(time, waves[4:], flo, vdd, start)
