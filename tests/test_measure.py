@@ -358,5 +358,7 @@ def test_missing_wrdata_fails(tmp_path):
 def test_record_cut_short_fails():
     from texwur import benches
     benches.complete(np.array([0.0, 1.3e-6]), 1.3e-6)
+    # the simulator rounds the stop time to six digits
+    benches.complete(np.array([0.0, 1.42222e-07]), 20e-9 + 110 / 900e6)
     with pytest.raises(MeasurementError):
         benches.complete(np.array([0.0, 1.2e-6]), 1.3e-6)

@@ -36,7 +36,8 @@ def environment():
 
 
 def complete(time, stop):
-    if time[-1] < stop * (1 - 1e-6):
+    # ngspice passes the stop time on with six digits
+    if time[-1] < stop * (1 - 1e-4):
         raise measure.MeasurementError(f"record ends at {time[-1]:g} s, before the deck's stop at {stop:g} s")
 
 

@@ -18,7 +18,7 @@ texwur is the RF front end of a wake-up receiver, a hard SKY130 macro. It takes 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/texwur.toml` (through `.ci/run` in a clean clone of commit cb516f9; the commits after it change documents and the project-only rows of the pending list) on the transistor schematics with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout. Each row gives its worst value over the corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, R and C high) and ff (1.9 V, 85 C, R and C low), and the run that gave it.
+Every figure below comes from one `signoff run signoff/texwur.toml` (through `.ci/run` in a clean clone of commit cb516f9; the commits after it change documents, the project-only rows of the pending list and a check in the post scripts that each record reaches its deck's stop time) on the transistor schematics with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout. Each row gives its worst value over the corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, R and C high) and ff (1.9 V, 85 C, R and C low), and the run that gave it.
 
 | Row | Limit | Worst | Run (bench, corner, f_LO) | Range over runs | Source |
 |---|---|---|---|---|---|
