@@ -290,6 +290,11 @@ def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
 
 # NOISE FIGURE ESTIMATE
 
+def source_density(temperature_c):
+    """Open-circuit noise density of the 50-ohm source, in V^2/Hz."""
+    return 4 * BOLTZMANN * (temperature_c + 273.15) * SOURCE_OHMS
+
+
 def noise_figure(f_lna, bank_loss, post_density, switching_gain, temperature_c):
     """Noise figure estimate of the switching chain and its terms.
 
@@ -309,9 +314,8 @@ def noise_figure(f_lna, bank_loss, post_density, switching_gain, temperature_c):
             raise MeasurementError(f"{name} is missing or not finite")
     if f_lna < 1 or bank_loss <= 0 or post_density < 0 or switching_gain <= 0:
         raise MeasurementError("noise terms out of range")
-    source_density = 4 * BOLTZMANN * (temperature_c + 273.15) * SOURCE_OHMS
     f_lna_part = f_lna / bank_loss ** 2 * FOLDING_25PCT
-    f_post = post_density / (source_density * switching_gain ** 2)
+    f_post = post_density / (source_density(temperature_c) * switching_gain ** 2)
     total = f_lna_part + f_post
     return {
         "nf_db": 10 * math.log10(total),

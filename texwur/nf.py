@@ -175,8 +175,7 @@ def main():
     held_off = conversion_gain(folder, "nf_bank_off", common("nf_bank_off", bank_off=True), tone)
     log = run(folder, "nf_noise", NOISE.format(common=common("nf_noise", bank_off=True, mixer_held=True),
                                                tone=tone, f_if=F_IF))
-    source_density = 4 * measure.BOLTZMANN * (temperature + 273.15) * measure.SOURCE_OHMS
-    f_lna = printed(log, "lna_input_density") / source_density
+    f_lna = printed(log, "lna_input_density") / measure.source_density(temperature)
     post = post_density(log)
     figures = measure.noise_figure(f_lna, running / held_off, post, running, temperature)
     figures["post_density_nv"] = math.sqrt(post) * 1e9
