@@ -50,11 +50,6 @@ def mean(time, signal, start, stop):
     return float(np.real(measure.complex_bin(time, signal, 0.0, start, stop)))
 
 
-def emf(time, voltage, current, freq, start, stop):
-    """Open-circuit phasor of the 50-ohm source from port voltage and current."""
-    return measure.complex_bin(time, voltage + measure.SOURCE_OHMS * current, freq, start, stop)
-
-
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -77,7 +72,7 @@ def rx():
     i_diff, q_diff = ip - in_, qp - qn
 
     f_want = flo + F_IF
-    source = {f: abs(emf(time, port_v, port_i, f, start, stop))
+    source = {f: measure.source_amplitude(time, port_v, port_i, f, start, stop)
               for f in (f_want, flo + F_REJECT, flo - F_REJECT)}
     # a tone at f_LO + f lands at +f of I + jQ, and the bins read the whole source amplitude
     reject = measure.rejection(time, i_diff, q_diff, F_IF, F_REJECT, start, stop,

@@ -75,6 +75,11 @@ def tone_amplitude(time, signal, freq, start, stop):
     return 2.0 * abs(complex_bin(time, signal, freq, start, stop))
 
 
+def source_amplitude(time, voltage, current, freq, start, stop, resistance=SOURCE_OHMS):
+    """Open-circuit amplitude of a resistive source from its port voltage and the current into the port."""
+    return tone_amplitude(time, np.asarray(voltage) + resistance * np.asarray(current), freq, start, stop)
+
+
 # PORT MATCH
 
 def s11_db(time, voltage, current, freq, start, stop, reference=SOURCE_OHMS):

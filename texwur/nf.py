@@ -115,7 +115,7 @@ def conversion_gain(folder, name, common, tone):
                                        stop=SETTLE + 1e-6, record=record))
     time, (ip, in_, port_v, port_i) = measure.read_wrdata(folder / record, 4)
     start, stop = time[-1] - 1e-6, time[-1]
-    source = abs(measure.complex_bin(time, port_v + measure.SOURCE_OHMS * port_i, tone, start, stop))
+    source = measure.source_amplitude(time, port_v, port_i, tone, start, stop)
     return measure.tone_amplitude(time, ip - in_, F_IF, start, stop) / source
 
 
