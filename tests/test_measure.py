@@ -98,20 +98,36 @@ def test_sideband_sign_follows_the_mixer_map(offset, mapping, sign):
     t = np.arange(0, 2.05e-6, 1 / (f_lo * 64))
     rf = np.cos(2 * math.pi * (f_lo + offset) * t)
     i, q = four_phase_mixer(t, rf, mapping, f_lo)
-    sideband = measure.sideband_db(t, i, q, 2e6, START, STOP)
+    sideband = measure.sideband_db(t, i, q, 2e6, START, STOP, floor=0.1)
     assert sign * sideband > 25
 
 
 def test_sideband_of_known_image():
     t = grid()
     i, q = iq(t, [(2e6, 1.0), (-2e6, 10 ** (-15 / 20) * np.exp(1j * 2.0))])
-    assert measure.sideband_db(t, i, q, 2e6, START, STOP) == pytest.approx(15.0, abs=0.02)
+    assert measure.sideband_db(t, i, q, 2e6, START, STOP, floor=0.5) == pytest.approx(15.0, abs=0.02)
 
 
 def test_sideband_without_signal_fails():
     t = grid()
     with pytest.raises(MeasurementError):
-        measure.sideband_db(t, np.zeros_like(t), np.zeros_like(t), 2e6, START, STOP)
+        measure.sideband_db(t, np.zeros_like(t), np.zeros_like(t), 2e6, START, STOP, floor=1e-3)
+
+
+def test_sideband_of_a_record_without_tone_fails():
+    # DC and 1 uV of noise once read -10 to +14 dB
+    t = grid()
+    rng = np.random.default_rng(3)
+    i = 0.9 + 1e-6 * rng.standard_normal(t.size)
+    q = 0.9 + 1e-6 * rng.standard_normal(t.size)
+    with pytest.raises(MeasurementError):
+        measure.sideband_db(t, i, q, 2e6, START, STOP, floor=2e-3)
+
+
+def test_sideband_of_a_wrongly_turned_tone_reads_negative():
+    t = grid()
+    i, q = iq(t, [(-2e6, 0.05), (2e6, 0.0005)])
+    assert measure.sideband_db(t, i, q, 2e6, START, STOP, floor=2e-3) == pytest.approx(-40.0, abs=0.05)
 
 
 # REJECTION
@@ -135,6 +151,17 @@ def test_rejection_divides_by_tone_amplitudes():
     result = measure.rejection(t, i, q, 2e6, 20e6, START, STOP, amplitude_wanted=0.5,
                                amplitude_upper=2.0, amplitude_lower=2.0)
     assert result["rejection_db"] == pytest.approx(20 * math.log10(1 / 0.125), abs=0.02)
+
+
+@pytest.mark.parametrize("upper, lower", [(4.0, 1.0), (1.0, 4.0)])
+def test_rejection_divides_each_gain_by_its_own_tone(upper, lower):
+    # equal bins from unequal tones: the weaker tone has the larger gain
+    t = grid()
+    i, q = iq(t, [(2e6, 1.0), (20e6, 0.25), (-20e6, 0.25)])
+    result = measure.rejection(t, i, q, 2e6, 20e6, START, STOP, amplitude_upper=upper, amplitude_lower=lower)
+    assert result["rejection_db"] == pytest.approx(20 * math.log10(1 / (0.25 / min(upper, lower))), abs=0.02)
+    assert result["gain_upper_db"] == pytest.approx(20 * math.log10(0.25 / upper), abs=0.02)
+    assert result["gain_lower_db"] == pytest.approx(20 * math.log10(0.25 / lower), abs=0.02)
 
 
 @pytest.mark.parametrize("phase", [0.0, math.pi / 2, math.pi, 3 * math.pi / 2])
@@ -348,17 +375,15 @@ def test_garbled_wrdata_fails(tmp_path, text):
         measure.read_wrdata(path, 2)
 
 
+@pytest.mark.parametrize("text", ["0 1 0 2\n", "0 1 0 2\n2e-9 3 2e-9 4\n1e-9 5 1e-9 6\n",
+                                  "0 1 0 2\n1e-9 nan 1e-9 4\n", "0 1 0 2\n1e-9 inf 1e-9 4\n"])
+def test_wrdata_of_one_row_or_bad_time_or_values_fails(tmp_path, text):
+    path = tmp_path / "rec.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, 2)
+
+
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "none.txt", 2)
-
-
-# BENCH RECORDS
-
-def test_record_cut_short_fails():
-    from texwur import benches
-    benches.complete(np.array([0.0, 1.3e-6]), 1.3e-6)
-    # the simulator rounds the stop time to six digits
-    benches.complete(np.array([0.0, 1.42222e-07]), 20e-9 + 110 / 900e6)
-    with pytest.raises(MeasurementError):
-        benches.complete(np.array([0.0, 1.2e-6]), 1.3e-6)

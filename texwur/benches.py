@@ -1,12 +1,6 @@
-"""Post scripts of the texwur benches: python3 -m texwur.benches BENCH.
-
-Each reads the records that its deck wrote into $SIGNOFF_DIR and prints
-its figures as 'name = value'. A record that is missing or cannot give a
-figure ends the script with an error, so the run fails.
-"""
-
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,15 +8,7 @@ import numpy as np
 
 from texwur import measure
 
-F_IF = 2e6
-F_REJECT = 20e6
-IBIAS = 20e-6
-
-# stop times of the decks; a record cut short by the simulator fails
-RX_STOP = 1.3e-6
-WAKE_STOP = 1.7e-6
 LO_SETTLE, LO_CYCLES = 20e-9, 110
-WINDOW = 1e-6
 
 
 def environment():
@@ -35,15 +21,31 @@ def environment():
     return folder, vdd, float(flo) if flo else None
 
 
+def stimulus(folder, *names):
+    """Values that the run's deck printed to stimulus.txt, in the order asked."""
+    path = folder / "stimulus.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
+        if not match:
+            raise measure.MeasurementError(f"{path}: cannot read {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
 def complete(time, stop):
     # ngspice passes the stop time on with six digits
     if time[-1] < stop * (1 - 1e-4):
         raise measure.MeasurementError(f"record ends at {time[-1]:g} s, before the deck's stop at {stop:g} s")
-
-
-def last_window(time, span=WINDOW):
-    stop = time[-1]
-    return stop - span, stop
 
 
 def mean(time, signal, start, stop):
@@ -60,70 +62,71 @@ def report(figures):
 # BENCHES
 
 def rx():
-    folder, vdd, flo = environment()
+    folder, vdd, _ = environment()
+    flo, f_if, f_reject, amplitude, ibias_ref, tstop, window = stimulus(
+        folder, "flo", "f_if", "f_reject", "amp", "ibias_ref", "tstop", "window")
     time, (ip, in_, qp, qn) = measure.read_wrdata(folder / "rx_baseband.txt", 4)
-    complete(time, RX_STOP)
     ptime, (port_v, port_i, supply_i, clkp_v, clkp_i, clkn_v, clkn_i, ibias_v) = \
         measure.read_wrdata(folder / "rx_port.txt", 8)
-    stime, (drain_cg, drain_cs, mix_p0, mix_p1, mix_n0, mix_n1) = measure.read_wrdata(folder / "rx_split.txt", 6)
-    if not (np.array_equal(time, ptime) and np.array_equal(time, stime)):
+    if not np.array_equal(time, ptime):
         raise measure.MeasurementError("the rx records differ in time")
-    start, stop = last_window(time)
+    complete(time, tstop)
+    start, stop = time[-1] - window, time[-1]
     i_diff, q_diff = ip - in_, qp - qn
 
-    f_want = flo + F_IF
-    source = {f: measure.source_amplitude(time, port_v, port_i, f, start, stop)
-              for f in (f_want, flo + F_REJECT, flo - F_REJECT)}
-    # a tone at f_LO + f lands at +f of I + jQ, and the bins read the whole source amplitude
-    reject = measure.rejection(time, i_diff, q_diff, F_IF, F_REJECT, start, stop,
+    f_want = flo + f_if
+    tones = (f_want, flo + f_reject, flo - f_reject)
+    source = dict(zip(tones, measure.source_tones(time, port_v, port_i, tones, amplitude, start, stop)))
+    # a tone at f_LO + f lands at +f of I + jQ, whose bins read the whole amplitude
+    reject = measure.rejection(time, i_diff, q_diff, f_if, f_reject, start, stop,
                                amplitude_wanted=source[f_want],
-                               amplitude_upper=source[flo + F_REJECT],
-                               amplitude_lower=source[flo - F_REJECT])
-    gain = measure.tone_amplitude(time, i_diff, F_IF, start, stop) / source[f_want]
-    # share of the LNA's differential drain current that enters the mixer
-    drive = abs(measure.complex_bin(time, drain_cg - drain_cs, f_want, start, stop))
-    into_mixer = abs(measure.complex_bin(time, mix_p0 + mix_p1 - mix_n0 - mix_n1, f_want, start, stop))
+                               amplitude_upper=source[flo + f_reject],
+                               amplitude_lower=source[flo - f_reject])
     figures = {
         "s11_db": measure.s11_db(time, port_v, port_i, f_want, start, stop),
-        "gain_db": measure.db20(gain),
-        "gain_q_db": measure.db20(measure.tone_amplitude(time, q_diff, F_IF, start, stop) / source[f_want]),
-        "sideband_db": measure.sideband_db(time, i_diff, q_diff, F_IF, start, stop),
+        "gain_db": measure.db20(measure.tone_amplitude(time, i_diff, f_if, start, stop) / source[f_want]),
+        "gain_q_db": measure.db20(measure.tone_amplitude(time, q_diff, f_if, start, stop) / source[f_want]),
+        "sideband_db": measure.sideband_db(time, i_diff, q_diff, f_if, start, stop, floor=source[f_want]),
         "rejection_db": reject["rejection_db"],
         "gain_upper_db": reject["gain_upper_db"],
         "gain_lower_db": reject["gain_lower_db"],
         "image_ratio_db": reject["image_ratio_db"],
-        "k_split": into_mixer / drive,
         "power_mw": -vdd * mean(time, supply_i, start, stop) * 1e3,
         "clock_power_mw": -(mean(time, clkp_v * clkp_i, start, stop)
                             + mean(time, clkn_v * clkn_i, start, stop)) * 1e3,
-        "ibias_power_mw": mean(time, ibias_v, start, stop) * IBIAS * 1e3,
+        "ibias_power_mw": mean(time, ibias_v, start, stop) * ibias_ref * 1e3,
     }
     report(figures)
 
 
 def wake():
-    folder, vdd, flo = environment()
+    folder, vdd, _ = environment()
+    f_if, amplitude, tstop = stimulus(folder, "f_if", "amp", "tstop")
     time, (ip, in_, qp, qn, enable) = measure.read_wrdata(folder / "wake.txt", 5)
-    complete(time, WAKE_STOP)
+    complete(time, tstop)
     enable_time = measure.crossing_time(time, enable, vdd / 2)
-    start, stop = last_window(time)
     i_diff, q_diff = ip - in_, qp - qn
     report({
-        "wake_ns": measure.wake_time(time, i_diff, q_diff, F_IF, enable_time) * 1e9,
-        "sideband_db": measure.sideband_db(time, i_diff, q_diff, F_IF, start, stop),
+        "wake_ns": measure.wake_time(time, i_diff, q_diff, f_if, enable_time) * 1e9,
+        "sideband_db": measure.sideband_db(time, i_diff, q_diff, f_if, time[-1] - 1e-6, time[-1],
+                                           floor=amplitude),
     })
 
 
-SLEEP_BRANCHES = ["bias", "lo", "lna", "cbuf"]
+SLEEP_BRANCHES = ["bias", "lo", "cbuf"]
 
 
 def sleep():
     folder, vdd, _ = environment()
-    time, currents = measure.read_wrdata(folder / "sleep.txt", len(SLEEP_BRANCHES))
+    (tstop,) = stimulus(folder, "tstop")
+    time, (supply, *branches) = measure.read_wrdata(folder / "sleep.txt", 1 + len(SLEEP_BRANCHES))
+    complete(time, tstop)
     start, stop = time[0] + 0.5 * (time[-1] - time[0]), time[-1]
-    branch = {name: -mean(time, current, start, stop) * 1e9 for name, current in zip(SLEEP_BRANCHES, currents)}
-    figures = {"idd_na": sum(branch.values())}
-    figures.update({f"idd_{name}_na": value for name, value in branch.items()})
+    total = -mean(time, supply, start, stop) * 1e9
+    share = {name: mean(time, current, start, stop) * 1e9 for name, current in zip(SLEEP_BRANCHES, branches)}
+    figures = {"idd_na": total}
+    figures.update({f"idd_{name}_na": value for name, value in share.items()})
+    figures["idd_lna_and_rest_na"] = total - sum(share.values())
     report(figures)
 
 

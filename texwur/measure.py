@@ -80,6 +80,21 @@ def source_amplitude(time, voltage, current, freq, start, stop, resistance=SOURC
     return tone_amplitude(time, np.asarray(voltage) + resistance * np.asarray(current), freq, start, stop)
 
 
+def source_tones(time, voltage, current, tones, amplitude, start, stop, tolerance=0.05):
+    """Open-circuit amplitudes of the source's tones, each checked against the deck's amplitude.
+
+    A tone that the deck moved away from the frequency asked for reads near
+    zero, so it fails here instead of giving a gain.
+    """
+    found = [source_amplitude(time, voltage, current, f, start, stop) for f in tones]
+    largest = max(found)
+    for freq, value in zip(tones, found):
+        if value < 0.5 * largest or abs(value - amplitude) > tolerance * amplitude:
+            raise MeasurementError(
+                f"source tone at {freq:g} Hz reads {value:g} V, the deck asks for {amplitude:g} V")
+    return found
+
+
 # PORT MATCH
 
 def s11_db(time, voltage, current, freq, start, stop, reference=SOURCE_OHMS):
@@ -94,13 +109,23 @@ def s11_db(time, voltage, current, freq, start, stop, reference=SOURCE_OHMS):
 
 # SIDEBAND AND REJECTION
 
-def sideband_db(time, baseband_i, baseband_q, f_if, start, stop):
-    """Wanted bin of I + jQ at +f_if over its image at -f_if."""
+def sideband_db(time, baseband_i, baseband_q, f_if, start, stop, floor):
+    """Wanted bin of I + jQ at +f_if over its image at -f_if.
+
+    Both bins below floor mean that no tone came through, and the ratio of
+    two noise bins would mean nothing. The benches set the floor at the
+    source amplitude, a chain gain of 0 dB. A chain that turns the tone the
+    wrong way still reads, as a negative sideband.
+    """
+    if not floor > 0:
+        raise MeasurementError("the sideband needs a positive floor")
     z = np.asarray(baseband_i) + 1j * np.asarray(baseband_q)
     wanted = abs(complex_bin(time, z, f_if, start, stop))
     image = abs(complex_bin(time, z, -f_if, start, stop))
-    if wanted == 0 and image == 0:
-        raise MeasurementError("no signal at either sideband")
+    if max(wanted, image) < floor:
+        raise MeasurementError(f"both sideband bins lie below the floor {floor:g}: no tone came through")
+    if wanted == 0:
+        return -math.inf
     if image == 0:
         return math.inf
     return db20(wanted / image)
@@ -162,14 +187,15 @@ def rejection(time, baseband_i, baseband_q, f_wanted, f_reject, start, stop,
 
 # WAKE
 
-def wake_time(time, baseband_i, baseband_q, f_if, enable_time, fit_span=0.5e-6, band_db=1.0):
+def wake_time(time, baseband_i, baseband_q, f_if, enable_time, fit_span=0.5e-6, band_db=1.0, settle_db=0.1):
     """Time from enable until the baseband stays within band_db of its settled value.
 
     A*exp(jwt) + B*exp(-jwt) + C is fitted to I + jQ over the last fit_span.
     C is taken from the whole record and the image is removed as an I/Q
     error, w = z - r*conj(z) with r = B/conj(A), which holds while the tone
     and its image rise together. |w| is judged against its settled value
-    |A|*(1 - |r|^2). The record must hold still over the fitted span.
+    |A|*(1 - |r|^2). The record must hold still over the fitted span: |A|
+    fitted on each half of it may differ by no more than settle_db.
     """
     time = np.asarray(time)
     z = np.asarray(baseband_i) + 1j * np.asarray(baseband_q)
@@ -185,6 +211,14 @@ def wake_time(time, baseband_i, baseband_q, f_if, enable_time, fit_span=0.5e-6, 
                              np.ones_like(time)])
     coefficients, *_ = np.linalg.lstsq(basis[fit], z[fit], rcond=None)
     a, b, c = coefficients
+    middle = start + fit_span / 2
+    halves = [np.linalg.lstsq(basis[part], z[part], rcond=None)[0][0]
+              for part in (fit & (time < middle), fit & (time >= middle))]
+    if min(abs(h) for h in halves) == 0:
+        raise MeasurementError("no wanted tone in half of the settled span")
+    drift = abs(db20(abs(halves[1]) / abs(halves[0])))
+    if drift > settle_db:
+        raise MeasurementError(f"|A| moves {drift:.2f} dB across the fitted span, so it has not settled")
     if abs(a) == 0:
         raise MeasurementError("no wanted tone in the settled span")
     ratio = image_ratio(a, b)

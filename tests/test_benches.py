@@ -1,0 +1,177 @@
+import math
+
+import numpy as np
+import pytest
+
+from texwur import benches
+from texwur.measure import MeasurementError
+
+F_LO = 868e6
+F_IF, F_REJECT = 2e6, 20e6
+AMPLITUDE = 2e-3
+STOP, WINDOW = 1.3e-6, 1e-6
+STEP = 40e-12
+
+
+def write_wrdata(path, time, columns):
+    data = np.empty((time.size, 2 * len(columns)))
+    for k, column in enumerate(columns):
+        data[:, 2 * k] = time
+        data[:, 2 * k + 1] = column
+    np.savetxt(path, data, fmt="%.12e")
+
+
+def write_stimulus(folder, **values):
+    (folder / "stimulus.txt").write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+def run_post(bench, folder, monkeypatch, capsys, vdd=1.8):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    monkeypatch.setenv("SIGNOFF_FLO", str(F_LO))
+    bench()
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# RX
+
+def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT, stop=STOP, image_db=None):
+    """A chain of known gains, matched at its port, with an I/Q image."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    tones = [(F_LO + F_IF, F_IF, gain_db, 0.3), (F_LO + reject, F_REJECT, upper_db, 1.1),
+             (F_LO - reject, -F_REJECT, lower_db, -0.7)]
+    emf = sum(AMPLITUDE * np.cos(2 * math.pi * f * time + phase) for f, _, _, phase in tones)
+    # a 50 ohm port takes half the open-circuit voltage
+    port_v, port_i = emf / 2, emf / 100
+    z = np.zeros_like(time, dtype=complex)
+    for _, f_base, gain, phase in tones:
+        a = AMPLITUDE * 10 ** (gain / 20) * np.exp(1j * phase * np.sign(f_base))
+        z += a * np.exp(2j * math.pi * f_base * time)
+    if image_db is not None:
+        z += 10 ** (image_db / 20) * np.conj(z)
+    i_diff, q_diff = np.real(z), np.imag(z)
+    write_wrdata(folder / "rx_baseband.txt", time, [0.9 + i_diff / 2, 0.9 - i_diff / 2,
+                                                     0.9 + q_diff / 2, 0.9 - q_diff / 2])
+    supply = np.full_like(time, -8e-3)
+    clock = np.zeros_like(time)
+    write_wrdata(folder / "rx_port.txt", time, [port_v, port_i, supply, clock, clock, clock, clock,
+                                                 np.full_like(time, 0.7)])
+    write_stimulus(folder, flo=F_LO, f_if=F_IF, f_reject=F_REJECT, amp=AMPLITUDE, ibias_ref=20e-6,
+                   tstop=STOP, window=WINDOW)
+
+
+def test_rx_post_reads_a_known_chain(tmp_path, monkeypatch, capsys):
+    rx_record(tmp_path)
+    figures = run_post(benches.rx, tmp_path, monkeypatch, capsys)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_upper_db"] == pytest.approx(6.0, abs=0.01)
+    assert figures["gain_lower_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["rejection_db"] == pytest.approx(14.0, abs=0.01)
+    assert figures["s11_db"] < -40
+    assert figures["power_mw"] == pytest.approx(14.4, rel=1e-6)
+    assert figures["ibias_power_mw"] == pytest.approx(0.014, rel=1e-6)
+
+
+def test_rx_post_picks_the_worse_tone_in_either_order(tmp_path, monkeypatch, capsys):
+    rx_record(tmp_path, upper_db=3.0, lower_db=6.0, image_db=-15.0)
+    figures = run_post(benches.rx, tmp_path, monkeypatch, capsys)
+    assert figures["rejection_db"] == pytest.approx(14.0, abs=0.01)
+    assert figures["gain_upper_db"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_rx_post_fails_when_the_deck_moves_its_tones(tmp_path, monkeypatch, capsys):
+    rx_record(tmp_path, reject=25e6)
+    with pytest.raises(MeasurementError):
+        run_post(benches.rx, tmp_path, monkeypatch, capsys)
+
+
+def test_rx_post_fails_on_a_cut_record(tmp_path, monkeypatch, capsys):
+    rx_record(tmp_path, stop=1.2e-6)
+    write_stimulus(tmp_path, flo=F_LO, f_if=F_IF, f_reject=F_REJECT, amp=AMPLITUDE, ibias_ref=20e-6,
+                   tstop=STOP, window=WINDOW)
+    with pytest.raises(MeasurementError):
+        run_post(benches.rx, tmp_path, monkeypatch, capsys)
+
+
+# WAKE
+
+def wake_record(folder, tau, stop=1.7e-6, enable=0.1e-6):
+    time = np.arange(0, stop + 0.2e-9, 0.2e-9)
+    envelope = 1 - np.exp(-np.clip(time - enable, 0, None) / tau)
+    z = 0.05 * envelope * np.exp(2j * math.pi * F_IF * time) + 0.01
+    en = np.where(time > enable, 1.8, 0.0)
+    write_wrdata(folder / "wake.txt", time, [np.real(z), np.zeros_like(time), np.imag(z),
+                                             np.zeros_like(time), en])
+    write_stimulus(folder, flo=F_LO, f_if=F_IF, amp=AMPLITUDE, tstop=stop)
+
+
+def test_wake_post_reads_a_known_rise(tmp_path, monkeypatch, capsys):
+    wake_record(tmp_path, tau=45e-9)
+    figures = run_post(benches.wake, tmp_path, monkeypatch, capsys)
+    # the 1 dB point of a first-order rise is 2.216 time constants
+    assert figures["wake_ns"] == pytest.approx(2.216 * 45, abs=1.5)
+
+
+def test_wake_post_fails_a_rise_that_settles_too_late(tmp_path, monkeypatch, capsys):
+    # 520 ns reaches 1 dB at 1152 ns, and the 1.7 us record cannot see it settle
+    wake_record(tmp_path, tau=520e-9)
+    with pytest.raises(MeasurementError):
+        run_post(benches.wake, tmp_path, monkeypatch, capsys)
+
+
+# SLEEP
+
+def sleep_record(folder, stop=1e-6):
+    time = np.linspace(0, stop, 1001)
+    branches = [np.full_like(time, value) for value in (-100e-9, 40e-9, 30e-9, 20e-9)]
+    write_wrdata(folder / "sleep.txt", time, branches)
+    write_stimulus(folder, tstop=1e-6)
+
+
+def test_sleep_post_splits_the_supply_current(tmp_path, monkeypatch, capsys):
+    sleep_record(tmp_path)
+    figures = run_post(benches.sleep, tmp_path, monkeypatch, capsys)
+    assert figures["idd_na"] == pytest.approx(100.0)
+    assert figures["idd_bias_na"] == pytest.approx(40.0)
+    assert figures["idd_lo_na"] == pytest.approx(30.0)
+    assert figures["idd_cbuf_na"] == pytest.approx(20.0)
+    assert figures["idd_lna_and_rest_na"] == pytest.approx(10.0)
+
+
+def test_sleep_post_fails_on_a_cut_record(tmp_path, monkeypatch, capsys):
+    # the fast-corner record cut at 12 ns once read 0.327 nA
+    sleep_record(tmp_path, stop=12e-9)
+    with pytest.raises(MeasurementError):
+        run_post(benches.sleep, tmp_path, monkeypatch, capsys)
+
+
+# STIMULUS AND RECORD ENDS
+
+def test_stimulus_reads_the_deck_values(tmp_path):
+    write_stimulus(tmp_path, f_if=2e6, tstop=1.3e-6)
+    assert benches.stimulus(tmp_path, "tstop", "f_if") == [1.3e-6, 2e6]
+
+
+@pytest.mark.parametrize("text", ["f_if = 2e6\n", "f_if = 2e6\ntstop: 1e-6\n", ""])
+def test_stimulus_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "stimulus.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        benches.stimulus(tmp_path, "f_if", "tstop")
+
+
+def test_stimulus_file_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        benches.stimulus(tmp_path, "f_if")
+
+
+def test_record_end_tolerance_is_only_the_printed_digits():
+    benches.complete(np.array([0.0, 1.3e-6]), 1.3e-6)
+    # ngspice prints the stop time with six digits
+    benches.complete(np.array([0.0, 1.42222e-07]), 20e-9 + 110 / 900e6)
+    with pytest.raises(MeasurementError):
+        benches.complete(np.array([0.0, 1.3e-6 * (1 - 1e-3)]), 1.3e-6)
