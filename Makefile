@@ -1,14 +1,16 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RESULTS := signoff/texwur.toml:build/signoff/texwur/spec/values.csv
 
-.PHONY: setup rx test pytest signoff pending
+.PHONY: setup rx test pytest signoff pending readme mutants
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the main job: the receiver chain at tt, both LO frequencies
+# the main job: the receiver chain at tt, both LO frequencies, no mismatch
 rx:
-	signoff sim signoff/texwur.toml rx --corner tt
+	signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=433e6,868e6
+	@$(PYTHON) -m texwur.results table signoff/texwur.toml:build/signoff/texwur.sim.rx/spec/values.csv
 
 test: pytest pending signoff
 
@@ -21,3 +23,11 @@ pending:
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# README results table, from the values of the last signoff run
+readme:
+	$(PYTHON) -m texwur.results readme $(RESULTS)
+
+# breaks of the measurement code that the tests must catch
+mutants:
+	$(PYTHON) tests/mutants.py

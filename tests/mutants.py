@@ -1,0 +1,51 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# BREAKS
+# Each is (file, text, replacement): a halved function, a swapped sign or
+# edge, or a removed guard. Every one must make a test fail.
+MUTATIONS = [
+    ("texwur/measure.py", "return 2.0 * abs(complex_bin(time, signal, freq, start, stop))", "return 1.0 * abs(complex_bin(time, signal, freq, start, stop))"),
+    ("texwur/measure.py", "np.asarray(voltage) + resistance * np.asarray(current)", "np.asarray(voltage) - resistance * np.asarray(current)"),
+    ("texwur/measure.py", "    if max(wanted, image) < floor:\n", "    if False:\n"),
+    ("texwur/measure.py", "    if drift > settle_db:\n", "    if False:\n"),
+    ("texwur/measure.py", "if not np.all(np.diff(time) >= 0) or not np.all(np.isfinite(data)):", "if not np.all(np.isfinite(data)):"),
+    ("texwur/measure.py", "if not np.all(np.diff(time) >= 0) or not np.all(np.isfinite(data)):", "if not np.all(np.diff(time) >= 0):"),
+    ("texwur/measure.py", "if data.shape[0] < 2 or data.shape[1] != 2 * columns:", "if data.shape[1] != 2 * columns:"),
+    ("texwur/benches.py", "if time[-1] < stop * (1 - 1e-4):", "if time[-1] < stop * (1 - 1e-2):"),
+    ("texwur/measure.py", "worst = max(gain_upper, gain_lower)", "worst = min(gain_upper, gain_lower)"),
+    ("texwur/measure.py", "gain_upper = abs(upper) / amplitude_upper", "gain_upper = abs(upper) / amplitude_lower"),
+    ("texwur/measure.py", "        if value < 0.5 * largest or abs(value - amplitude) > tolerance * amplitude:\n", "        if False:\n"),
+    ("texwur/benches.py", "    complete(time, tstop)\n    start, stop = time[0]", "    start, stop = time[0]"),
+    ("texwur/benches.py", '"s11_db": measure.s11_db(time, port_v, port_i,', '"s11_db": measure.s11_db(time, port_v, -port_i,'),
+]
+
+
+def main():
+    missed = 0
+    for path, old, new in MUTATIONS:
+        with tempfile.TemporaryDirectory() as folder:
+            copy = pathlib.Path(folder) / "project"
+            shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git"))
+            target = copy / path
+            text = target.read_text()
+            if old not in text:
+                print(f"STALE   {path}: {old.strip()[:70]}")
+                missed += 1
+                continue
+            target.write_text(text.replace(old, new, 1))
+            result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "tests"], cwd=copy,
+                                    capture_output=True, text=True)
+            caught = result.returncode != 0
+            missed += not caught
+            print(f"{'caught' if caught else 'MISSED'}  {path}: {new.strip()[:70]}")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
