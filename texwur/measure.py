@@ -1,5 +1,3 @@
-"""Measurements on texwur transient and noise records."""
-
 import math
 import warnings
 
