@@ -7,9 +7,13 @@ case on the rejection measurement (R2.1). The changes made in the first
 transistor cut, which are listed in the notes on plan changes, were then
 reviewed by one reviewer who got only the specification, the plan and those
 changes, and who worked cases by hand and with small ngspice checks of
-single devices (C1 to C3). The table keeps each fault, what was changed,
-and the test or run that covers it. Test names refer to
-``tests/test_measure.py``; runs are benches of ``signoff/texwur.toml``.
+single devices (C1 to C3). The first transistor cut was then reviewed as
+built: the reviewer ran CI on a clean clone, read every netlist, deck and
+post script, re-measured the records with a separate script, and tried
+small breaks of the measurement code against the tests (R3.1 to R3.10).
+The table keeps each fault, what was changed, and the test or run that
+covers it. Tests are in ``tests/``; runs are benches of
+``signoff/texwur.toml`` unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +156,80 @@ and the test or run that covers it. Test names refer to
        6.34 (lna_n) at 870 MHz, and the chain's gain is 10 dB over its
        limit.
      - rx gain_db at every corner.
+   * - R3.1
+     - The gain and the noise estimate divided the baseband amplitude by the
+       source's complex bin, which is half a real tone's amplitude, so the
+       gain read 6.02 dB high (28.96 dB printed for 22.94 dB at tt,
+       868 MHz).
+     - high
+     - The source's open-circuit amplitude is twice its bin
+       (``measure.source_amplitude``), in the rx post and the nf command.
+     - ``test_rx_post_reads_a_known_chain`` runs the rx post on a synthetic
+       record of a 20.00 dB chain and reads 20.00 dB for gain_db, gain_q_db
+       and the known +/-20 MHz gains. The rx record at tt, 868 MHz,
+       re-measured by an FFT of a resampled window, gave 22.94 dB against
+       the post's 22.94 dB.
+   * - R3.3
+     - The wake fit took the last 0.5 us as settled and only checked that it
+       stayed within 1 dB of its own fit, so a rise with a 520 ns time
+       constant (1-dB time 1152 ns) read 910 ns and passed.
+     - high
+     - |A| is fitted on each half of the span as well, and the record fails
+       when the halves differ by more than 0.1 dB.
+     - ``test_wake_post_fails_a_rise_that_settles_too_late``. The wake run
+       at ss, 868 MHz reads 275 ns, and its halves differ by 0.001 dB.
+   * - R3.4
+     - The sleep post and the nf command did not check that a record
+       reaches its stop time, so the ff sleep record cut at 12 ns printed
+       0.327 nA.
+     - medium
+     - Every post and the nf command compare the record's end with the stop
+       time that the deck printed.
+     - ``test_sleep_post_fails_on_a_cut_record``,
+       ``test_rx_post_fails_on_a_cut_record``, and the nf tests in
+       ``tests/test_nf.py``.
+   * - R3.5
+     - Tone frequencies, stop times, F_IF and ibias were typed again in the
+       post scripts, so moving the rejection pair to +/-25 MHz printed
+       rejection_db = -24.5 with exit 0. The sleep deck wired the blocks by
+       hand without the top level's wire loads.
+     - high
+     - One stimulus (``benches/stimulus.sp``) serves the rx, wake and lo
+       decks and the nf command's decks. Each deck prints its values to
+       ``stimulus.txt``, which the post reads, and every source tone must
+       read the deck's amplitude within 5 %. The sleep deck instances the
+       top level and takes each branch from device probes.
+     - ``test_rx_post_fails_when_the_deck_moves_its_tones``,
+       ``test_stimulus_missing_or_garbled_fails``,
+       ``test_sleep_post_splits_the_supply_current``.
+   * - R3.6
+     - Several checks had no test: the LO overlap, next-cycle and
+       cycle-count checks, the guards of ``read_wrdata``, ``post_density``
+       and ``top_variant``, and the tolerance of ``complete()``. Rejection's
+       worst pick was tested with equal tone amplitudes only, and the
+       sideband of a record with no tone read -10 to +14 dB.
+     - medium
+     - A test for each check. The sideband fails when both of its bins lie
+       below a floor at the source amplitude (a chain gain of 0 dB).
+     - ``tests/mutants.py`` (``make mutants``) applies 13 breaks of the
+       measurement code to copies (a halved amplitude, a swapped sign or
+       edge, each guard removed) and every one makes a test fail. The LO
+       checks are covered in ``tests/test_lo.py`` and the noise guards in
+       ``tests/test_nf.py``.
+   * - R3.9
+     - Documents disagreed with the decks and netlists, some figures in the
+       notes named no run, and the README's table was typed by hand.
+     - low
+     - Comments and notes corrected, figures without a committed run
+       dropped, and the README's results table generated from signoff's
+       values by ``python3 -m texwur.results readme``.
+     - ``tests/test_results.py`` (worst pick in both orders, corner and
+       netlist named, garbled values fail).
+   * - R3.10
+     - ``make setup rx`` ran twelve rx runs (four LO frequencies and eight
+       mismatch samples) in 6.2 minutes where the README promised two.
+     - low
+     - ``make rx`` runs ``--samples 0`` at 433 and 868 MHz and prints the
+       row figures as a short table.
+     - ``make rx`` from an empty HOME, timed in the simulation note.
+
