@@ -1,26 +1,236 @@
 .subckt lna rf_in lna_p lna_n ph0 ph1 ph2 ph3 ib_cg ib_cs en_l vdd vss
 
 * INPUT COUPLING
-* 40 pF stacked, x on the shielded middle plate
-xcina x rf_in sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcinb rf_in x sky130_fd_pr__cap_mim_m3_2 w=100 l=100
+* 40 pF as twelve stacked pairs of 28.76 um units, x on the shielded middle plate
+xcina0 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb0 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina1 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb1 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina2 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb2 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina3 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb3 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina4 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb4 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina5 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb5 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina6 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb6 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina7 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb7 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina8 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb8 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina9 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb9 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina10 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb10 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcina11 x rf_in sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcinb11 rf_in x sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
 
 * INPUT SWITCH BANK
 * 48 um in 8 fingers: 17 ohm at tt, 30 ohm at ss hot
+* gates contacted at both finger ends, 20 ohm of gate resistance rather than 80
 xsw0 x ph0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xsw1 x ph1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xsw2 x ph2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xsw3 x ph3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* baseband capacitors, 80 pF as two stacked plates
-xcbb0a bb0 vss sky130_fd_pr__cap_mim_m3_1 w=141.5 l=141.5
-xcbb0b vss bb0 sky130_fd_pr__cap_mim_m3_2 w=141.5 l=141.5
-xcbb1a bb1 vss sky130_fd_pr__cap_mim_m3_1 w=141.5 l=141.5
-xcbb1b vss bb1 sky130_fd_pr__cap_mim_m3_2 w=141.5 l=141.5
-xcbb2a bb2 vss sky130_fd_pr__cap_mim_m3_1 w=141.5 l=141.5
-xcbb2b vss bb2 sky130_fd_pr__cap_mim_m3_2 w=141.5 l=141.5
-xcbb3a bb3 vss sky130_fd_pr__cap_mim_m3_1 w=141.5 l=141.5
-xcbb3b vss bb3 sky130_fd_pr__cap_mim_m3_2 w=141.5 l=141.5
+* baseband capacitors, 80 pF each as 24 stacked pairs of 28.76 um units
+xcbb0a0 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b0 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a1 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b1 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a2 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b2 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a3 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b3 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a4 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b4 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a5 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b5 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a6 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b6 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a7 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b7 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a8 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b8 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a9 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b9 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a10 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b10 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a11 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b11 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a12 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b12 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a13 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b13 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a14 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b14 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a15 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b15 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a16 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b16 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a17 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b17 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a18 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b18 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a19 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b19 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a20 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b20 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a21 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b21 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a22 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b22 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb0a23 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb0b23 vss bb0 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+
+xcbb1a0 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b0 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a1 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b1 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a2 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b2 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a3 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b3 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a4 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b4 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a5 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b5 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a6 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b6 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a7 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b7 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a8 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b8 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a9 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b9 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a10 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b10 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a11 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b11 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a12 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b12 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a13 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b13 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a14 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b14 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a15 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b15 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a16 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b16 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a17 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b17 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a18 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b18 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a19 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b19 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a20 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b20 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a21 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b21 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a22 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b22 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb1a23 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb1b23 vss bb1 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+
+xcbb2a0 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b0 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a1 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b1 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a2 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b2 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a3 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b3 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a4 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b4 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a5 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b5 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a6 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b6 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a7 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b7 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a8 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b8 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a9 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b9 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a10 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b10 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a11 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b11 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a12 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b12 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a13 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b13 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a14 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b14 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a15 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b15 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a16 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b16 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a17 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b17 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a18 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b18 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a19 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b19 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a20 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b20 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a21 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b21 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a22 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b22 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb2a23 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb2b23 vss bb2 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+
+xcbb3a0 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b0 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a1 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b1 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a2 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b2 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a3 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b3 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a4 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b4 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a5 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b5 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a6 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b6 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a7 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b7 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a8 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b8 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a9 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b9 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a10 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b10 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a11 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b11 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a12 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b12 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a13 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b13 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a14 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b14 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a15 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b15 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a16 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b16 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a17 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b17 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a18 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b18 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a19 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b19 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a20 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b20 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a21 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b21 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a22 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b22 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
+xcbb3a23 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xcbb3b23 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
 
 * COMMON-GATE BRANCH
 * 54 replica fingers, since the replica sits at lower drain voltage
@@ -57,8 +267,11 @@ xrl27 pl2 lna_n vss sky130_fd_pr__res_high_po w=1.41 l=6.96
 xrl28 pl2 lna_n vss sky130_fd_pr__res_high_po w=1.41 l=6.96
 
 * gate coupling from the input node
-* 4 pF, 0.85 of the input swing reaches the gate
-xcf x g2 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* 4 pF in four units, 0.85 of the input swing reaches the gate
+xcf0 x g2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf1 x g2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf2 x g2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf3 x g2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 5 kohm, 20 ns with the coupling capacitor
 xrf g2 ib_cs vss sky130_fd_pr__res_high_po w=0.69 l=9.50
 

@@ -151,7 +151,22 @@ def lo():
     })
 
 
-BENCHES = {"rx": rx, "wake": wake, "sleep": sleep, "lo": lo}
+def front():
+    stop_time, probe_volts = 1.3e-6, 1e-3
+    folder, vdd, flo = environment()
+    time, (port_v, port_i, probe_i) = measure.read_wrdata(folder / "front.txt", 3)
+    complete(time, stop_time)
+    start, stop = last_window(time)
+    probe = mean(time, probe_i, start, stop)
+    if probe == 0:
+        raise measure.MeasurementError("no current through the switch copy")
+    report({
+        "s11_db": measure.s11_db(time, port_v, port_i, flo + F_IF, start, stop),
+        "switch_ohms": probe_volts / abs(probe),
+    })
+
+
+BENCHES = {"rx": rx, "wake": wake, "sleep": sleep, "lo": lo, "front": front}
 
 
 def main(argv):
