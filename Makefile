@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rx test pytest signoff pending
+.PHONY: setup rx test pytest signoff pending layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,3 +21,12 @@ pending:
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the drawn lna: Magic writes build/layout/lna.gds and the cells' .mag files
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/lna.gds || { tail -20 build/layout/magic.log; exit 1; }
