@@ -73,8 +73,8 @@ proc turn {quarter x y} {
     }
 }
 
-# tap ring with contacts and metal 1 all round, 0.6 um wide
-proc ring {kind x1 y1 x2 y2} {
+# tap strip with contacts and metal 1, 0.6 um wide
+proc strip {kind a b c d} {
     if {$kind eq "p"} {
         set diffusion psd
         set contact psc
@@ -82,13 +82,17 @@ proc ring {kind x1 y1 x2 y2} {
         set diffusion nsd
         set contact nsc
     }
+    rect $diffusion $a $b $c $d
+    rect li [expr {$a + 0.09}] [expr {$b + 0.09}] [expr {$c - 0.09}] [expr {$d - 0.09}]
+    rect m1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+    rect $contact [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
+    rect mcon [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
+}
+
+proc ring {kind x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
                            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect $diffusion $a $b $c $d
-        rect li [expr {$a + 0.09}] [expr {$b + 0.09}] [expr {$c - 0.09}] [expr {$d - 0.09}]
-        rect m1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-        rect $contact [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
-        rect mcon [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
+        strip $kind $a $b $c $d
     }
 }
 
@@ -144,8 +148,10 @@ proc mos {name kind x y w l nf {extend 0.6}} {
             rect m1 [expr {$cx - 0.16}] -0.16 [expr {$cx + 0.16}] 0.16
             rect via1 [expr {$cx - 0.13}] -0.13 [expr {$cx + 0.13}] 0.13
             set end [expr {$sign * ($pad + 0.9)}]
-            rect m2 [expr {$cx - 0.13}] [expr {$sign * -0.13}] [expr {$cx + 0.13}] $end
-            set bar($tag) [list [expr {$cx - 0.13}] [expr {$end - 0.3}] [expr {$cx + 0.13}] [expr {$end + 0.3}]]
+            set outside [expr {$cx + $sign * 0.215}]
+            rect m2 [expr {$cx - $sign * 0.13}] [expr {$sign * -0.22}] $outside $end
+            set bar($tag) [list [expr {min($cx - $sign * 0.13, $outside)}] [expr {$end - 0.3}] \
+                               [expr {max($cx - $sign * 0.13, $outside)}] [expr {$end + 0.3}]]
         }
         save $name
         edit $parent
@@ -458,6 +464,9 @@ tap_mos pl2 en_l vdd pl2
 
 # guard rings: substrate round the core, well taps round the loads
 ring p -266.0 9.0 -206.0 101.0
+foreach y {38.8 45.0 51.0 57.0 63.0 69.0} {
+    strip p -266.0 [expr {$y - 0.3}] -206.0 [expr {$y + 0.3}]
+}
 tap vss -265.7 9.3 m1
 rect nwell -266.0 103.5 -206.0 127.5
 ring n -265.5 104.0 -206.5 127.0
