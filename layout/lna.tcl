@@ -286,8 +286,8 @@ proc arm_cell {} {
     rect m1 [lindex $::dev(sw,gt) 2] [lindex $::dev(sw,gt) 1] $gx $top
     rect m1 [lindex $::dev(sw,gb) 2] $bottom $gx [lindex $::dev(sw,gb) 3]
     via_at 1 2 $gx [expr {$bottom + 0.3}] 0.3
-    rect m2 [expr {$gx - 0.5}] [expr {$street / 2.0 - 1.0}] [expr {$gx + 0.5}] [expr {$bottom + 0.6}]
-    rect m2 [expr {$gx - 0.5}] [expr {$street / 2.0 - 1.0}] [expr {$street + $bank_slots * $slot_x + 4.0}] [expr {$street / 2.0 + 1.0}]
+    rect m2 [expr {$gx - 0.5}] [expr {$street / 2.0 - 0.5}] [expr {$gx + 0.5}] [expr {$bottom + 0.6}]
+    rect m2 [expr {$gx - 0.5}] [expr {$street / 2.0 - 0.5}] [expr {$street + $bank_slots * $slot_x + 4.0}] [expr {$street / 2.0 + 0.5}]
 
     # bb up to the middle plates of the unit above the switch
     lassign $::dev(sw,b) x1 y1 x2 y2
@@ -306,9 +306,12 @@ foreach orientation {0 270 180 90} {
 }
 
 # vss on metal 3 over the whole bank, with islands for the hub and the bank vias
+# and a slot under the x line to C_in, which would otherwise add 40 fF to x
 set outer [expr {$bank_edge + 1.6}]
 rect m3 -$outer -$outer $outer $outer
 box values -6um -6um 6um 6um
+erase m3
+box values -[grid $outer]um 0.5um -6um 5.5um
 erase m3
 foreach quarter {0 1 2 3} {
     lassign [turn $quarter $bb_via_x $bb_via_y] x y
@@ -531,8 +534,8 @@ port rf_in m3 [expr {$cin_x + 1.0}] 50.0 [expr {$cin_x + 3.0}] 52.0
 # phases out past the bank ring
 set phase_end [expr {$outer + 4.0}]
 foreach quarter {0 1 2 3} {
-    lassign [turn $quarter [expr {$street + $bank_slots * $slot_x}] [expr {$street / 2.0 - 1.0}]] x1 y1
-    lassign [turn $quarter $phase_end [expr {$street / 2.0 + 1.0}]] x2 y2
+    lassign [turn $quarter [expr {$street + $bank_slots * $slot_x}] [expr {$street / 2.0 - 0.5}]] x1 y1
+    lassign [turn $quarter $phase_end [expr {$street / 2.0 + 0.5}]] x2 y2
     port ph$quarter m2 [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 save lna
