@@ -57,12 +57,6 @@ proc via_at {from to x y {size 0.4}} {
     vias $from $to [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc wire {layer x1 y1 x2 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
 # rotation of a point by quarter turns, as the arm instances are placed
 proc turn {quarter x y} {
     switch $quarter {
@@ -117,9 +111,16 @@ proc place {cell orientation x y} {
     getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
 }
 
+proc port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+}
+
 # MOS DEVICE
 # Fingers run in y. Gates are contacted at both ends and strapped by poly, li and metal 1
-# bars; the contact columns alternate between an upper (b) and a lower (a) metal 2 strap.
+# bars. The contact columns alternate between an upper (b) and a lower (a) metal 2 strap.
+# The generator interleaves its gate contacts below 0.26 um of length unless min_allc is 0.
 proc mos {name kind x y w l nf {extend 0.6}} {
     set parent $::cell
     edit $name
@@ -127,7 +128,7 @@ proc mos {name kind x y w l nf {extend 0.6}} {
     sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
         [list w $w l $l nf $nf guard 0 min_allc 0]]
 
-    set pitch [expr {max($l + 0.29, 0.48)}]
+    set pitch [expr {max($l + 0.29, 0.48)}]   ;# the generator's finger pitch
     set half [expr {$nf * $pitch / 2.0}]
     set pad [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.32 : 0.275)}]
     set first [expr {-$half + $pitch / 2.0}]
@@ -153,34 +154,26 @@ proc mos {name kind x y w l nf {extend 0.6}} {
             set bar($tag) [list [expr {min($cx - $sign * 0.13, $outside)}] [expr {$end - 0.3}] \
                                [expr {max($cx - $sign * 0.13, $outside)}] [expr {$end + 0.3}]]
         }
-        save $name
-        edit $parent
-        place $name 0 $x $y
-        foreach tag {gt gb a b} {
-            lassign $bar($tag) x1 y1 x2 y2
-            set ::dev($name,$tag) [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    } else {
+        set inner 0.2
+        set outer [expr {$w / 2.0 - 0.15}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set cx [expr {-$half + $i * $pitch}]
+            if {$i % 2} {
+                set y1 $inner
+                set y2 $outer
+            } else {
+                set y1 -$outer
+                set y2 -$inner
+            }
+            rect m1 [expr {$cx - 0.16}] $y1 [expr {$cx + 0.16}] $y2
+            rect via1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
         }
-        set ::dev($name,half) $half
-        return
+        set bar(a) [list [expr {-$half - $extend}] [expr {-$outer - 0.05}] [expr {$half + $extend}] [expr {-$inner + 0.05}]]
+        set bar(b) [list [expr {-$half - $extend}] [expr {$inner - 0.05}] [expr {$half + $extend}] [expr {$outer + 0.05}]]
+        rect m2 {*}$bar(a)
+        rect m2 {*}$bar(b)
     }
-    set inner 0.2
-    set outer [expr {$w / 2.0 - 0.15}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set cx [expr {-$half + $i * $pitch}]
-        if {$i % 2} {
-            set y1 $inner
-            set y2 $outer
-        } else {
-            set y1 -$outer
-            set y2 -$inner
-        }
-        rect m1 [expr {$cx - 0.16}] $y1 [expr {$cx + 0.16}] $y2
-        rect via1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
-    }
-    set bar(a) [list [expr {-$half - $extend}] [expr {-$outer - 0.05}] [expr {$half + $extend}] [expr {-$inner + 0.05}]]
-    set bar(b) [list [expr {-$half - $extend}] [expr {$inner - 0.05}] [expr {$half + $extend}] [expr {$outer + 0.05}]]
-    rect m2 {*}$bar(a)
-    rect m2 {*}$bar(b)
     save $name
 
     edit $parent
@@ -194,9 +187,9 @@ proc mos {name kind x y w l nf {extend 0.6}} {
 
 # MIM UNITS
 # The generators centre each unit with its contact strip, so the plate of an m3_1 unit sits
-# 0.83 um and that of an m3_2 unit 1.345 um left of the origin; the m3_2 unit is mirrored so
-# that its strip lands on the far side from the m3_1 strip. The m3_1 strip is moved out to
-# 1.34 um from the upper plate (cap2m.11).
+# 0.83 um and that of an m3_2 unit 1.345 um left of the origin. The m3_2 unit is mirrored so
+# that its strip lands on the far side from the m3_1 strip, and the m3_1 strip is moved out
+# to 1.34 um from the upper plate (cap2m.11).
 proc mim_cell {name kind side {extra {}}} {
     edit $name
     box values 0 0 0 0
@@ -253,7 +246,7 @@ proc stack_array {name unit columns rows {skip {}} {hole {}}} {
 
 # BANK ARM
 # One arm in the quadrant x > street, y > street, with the hub at the origin. The switch
-# takes the corner slot; x leaves it to the left and runs down the street to the hub, the
+# takes the corner slot. x leaves it to the left and runs down the street to the hub, the
 # phase runs along the street below the arm, and bb rises to the middle plates above.
 set switch_x [expr {$street + 18.0}]
 set switch_y [expr {$street + 15.5}]
@@ -306,7 +299,7 @@ foreach orientation {0 270 180 90} {
 }
 
 # vss on metal 3 over the whole bank, with islands for the hub and the bank vias
-# and a slot under the x line to C_in, which would otherwise add 40 fF to x
+# and a slot under the x line to C_in, which would otherwise add about 50 fF to x
 set outer [expr {$bank_edge + 1.6}]
 rect m3 -$outer -$outer $outer $outer
 box values -6um -6um 6um 6um
@@ -337,8 +330,8 @@ for {set k -9} {$k <= 9} {incr k} {
 }
 
 # LNA CORE
-# Devices in rows west of the bank, each terminal taken by metal 2 to a vertical metal 3
-# bus of its net; the buses run between the core and C_in.
+# Devices in rows west of the bank. Each terminal is taken by metal 2 to a vertical metal 3
+# bus of its net, and the buses run between the core and C_in.
 set core_x -240.0
 set bus_order {g2 x lna_p lna_n xr pl1 pl2 ib_cg ib_cs en_l vdd vss}
 set port_top 262.0
@@ -371,7 +364,7 @@ proc tap_mos {name gate upper lower} {
     }
 }
 
-# poly resistors in a row, wired in parallel or in series; records the pad centres
+# poly resistors in a row, wired in parallel or in series
 proc resistor {name kind x y w l units series} {
     device $name res_high_po_$kind [list w $w l $l nx $units guard 0] $x $y
     set pitch [expr {$w + 0.48}]
@@ -475,17 +468,19 @@ rect nwell -266.0 103.5 -206.0 127.5
 ring n -265.5 104.0 -206.5 127.0
 tap vdd -265.2 104.3 m1
 
-# C_G and C_F above the core
+# C_G above the core, its bottom plate to the bank's vss sheet
 cap_column cg $cg_side 1
 place cg 0 -250.0 140.0
-cap_column cf $cf_side $cf_units
-set cf_y [expr {160.0 + $cf_side / 2.0}]
-place cf 0 -250.0 $cf_y
 rect m4 [bus_x ib_cg] 139.5 -248.0 140.5
 via_at 3 4 [bus_x ib_cg] 140.0
 lappend taps(ib_cg) 140.0
 rect m4 [expr {-250.0 + $cg_side / 2.0 + 1.2}] 138.0 -194.0 142.0
 via_at 3 4 -195.0 140.0 0.8
+
+# C_F above C_G, top plates to x and bottom plates straight to the g2 bus
+cap_column cf $cf_side $cf_units
+set cf_y [expr {160.0 + $cf_side / 2.0}]
+place cf 0 -250.0 $cf_y
 rect m4 [bus_x x] [expr {$cf_y - 0.5}] -248.0 [expr {$cf_y + 0.5}]
 via_at 3 4 [bus_x x] $cf_y
 lappend taps(x) $cf_y
@@ -493,6 +488,7 @@ rect m3 [bus_x g2] [expr {$cf_y + 3.0}] [expr {-250.0 - $cf_side / 2.0}] [expr {
 lappend taps(g2) [expr {$cf_y + 3.5}]
 
 # X FROM THE HUB TO C_IN AND THE CORE
+# C_in is flipped so that its middle-plate bar lies just above the x line.
 set cin_x -470.0
 set cin_top [expr {$cin_rows * $slot_y + 11.5}]
 stack_array cin_array stack $cin_columns $cin_rows
@@ -519,11 +515,6 @@ foreach net $bus_order {
     set low [expr {[lindex $ys 0] - 0.5}]
     set high [expr {$net in $ports ? $port_top : [lindex $ys end] + 0.5}]
     rect m3 [expr {[bus_x $net] - 0.5}] $low [expr {[bus_x $net] + 0.5}] $high
-}
-proc port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
 }
 foreach net $ports {
     set bx [bus_x $net]
