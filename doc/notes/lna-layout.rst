@@ -35,8 +35,8 @@ with tap strips between the transistor rows. From the bottom: the replica
 chain, R_X, M1's replica, M1, M2's replica, M2 in two rows, R_F with the two
 sleep clamps, and the load poly (four units for the common-gate branch, nine
 for the common-source branch, each group together). The two load switches sit
-above in their own n-well with an n-tap ring. Every terminal leaves on metal 2
-to a vertical metal 3 bus of its net, and the buses run between the core and
+above in their own n-well with an n-tap ring. Every transistor and resistor
+terminal leaves on metal 2 to a vertical metal 3 bus of its net, and the buses run between the core and
 C_in. C_G and the C_F column stand above the core, and C_in (with X on its
 middle plates and rf_in on metal 3 and metal 5) lies furthest west.
 
@@ -96,8 +96,8 @@ Results
 -------
 
 All figures below come from one run of ``signoff run -j 2 signoff/lna.toml``
-on the layout as committed with this note, which ended in SIGNOFF PASS. The
-bench ran on the extracted netlist (parasitics "c").
+on the layout script as committed with this note, which ended in SIGNOFF
+PASS. The bench ran on the extracted netlist (parasitics "c").
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +186,12 @@ Problems met
   than 15 um from a p-tap. We added tap strips between the transistor rows.
 - The stubs of the 0.42 um sleep clamps met via 1 with no metal 2 enclosure
   (m2.5 and met2.5). They are now widened to the outside.
-- The X line to C_in ran over the bank's vss sheet and added 49 fF to X. The
-  sheet is slotted under it, which moved S11 at tt, 868 MHz from -9.41 dB to
-  -9.55 dB.
+- The X line to C_in ran over the bank's vss sheet and added 49 fF to X, and
+  the 2 um phase lines under the sheet carried 71 fF each. The sheet is now
+  slotted under the X line and the phase lines are 1 um wide (53 fF). With
+  both changes S11 at tt, 868 MHz went from -9.41 dB (``signoff sim
+  signoff/lna.toml front --corner tt --at flo=868e6``) to -9.55 dB in the run
+  above.
 
 Commands
 --------
