@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESULTS := signoff/texwur.toml:build/signoff/texwur/spec/values.csv
 
-.PHONY: setup rx test pytest signoff pending readme mutants
+.PHONY: setup layout rx test pytest signoff pending readme mutants
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -12,7 +12,7 @@ rx:
 	signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=433e6,868e6
 	@$(PYTHON) -m texwur.results table signoff/texwur.toml:build/signoff/texwur.sim.rx/spec/values.csv
 
-test: pytest pending signoff
+test: pytest pending layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,3 +31,12 @@ readme:
 # breaks of the measurement code that the tests must catch
 mutants:
 	$(PYTHON) tests/mutants.py
+
+# the drawn lna: Magic writes build/layout/lna.gds and the cells' .mag files
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/lna.gds || { tail -20 build/layout/magic.log; exit 1; }

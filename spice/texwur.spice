@@ -19,8 +19,8 @@ xphgen lo_ckp lo_ckn lo_i lo_ib lo_q lo_qb lo_p0b lo_p1b lo_p2b lo_p3b vdd_lo vs
 xlodrv lo_p0b lo_p1b lo_p2b lo_p3b ph0 ph1 ph2 ph3 mx0 mx1 mx2 mx3 en_l vdd_lo vss lodrv
 
 * ESTIMATED WIRE LOADS
-* 0.2 fF per um of route until the blocks are drawn
-cwrf rf_in vss 20f
+* 0.2 fF per um of route between blocks, which are not drawn yet. rf_in has
+* none, because the drawn lna holds the port and all of its wiring.
 cwlnap lna_p vss 40f
 cwlnan lna_n vss 40f
 cwph0 ph0 vss 50f

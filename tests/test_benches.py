@@ -175,3 +175,36 @@ def test_record_end_tolerance_is_only_the_printed_digits():
     benches.complete(np.array([0.0, 1.42222e-07]), 20e-9 + 110 / 900e6)
     with pytest.raises(MeasurementError):
         benches.complete(np.array([0.0, 1.3e-6 * (1 - 1e-3)]), 1.3e-6)
+
+
+# FRONT
+
+def front_record(folder, z_load, stop=STOP):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    f = F_LO + F_IF
+    current = 1e-3 * np.cos(2 * math.pi * f * time + 0.4)
+    phasor = 1e-3 * np.exp(0.4j) * z_load
+    voltage = abs(phasor) * np.cos(2 * math.pi * f * time + np.angle(phasor))
+    # 1 mV across the switch copy at 50 uA is 20 ohm
+    write_wrdata(folder / "front.txt", time, [voltage, current, np.full_like(time, -50e-6)])
+    write_stimulus(folder, flo=F_LO, f_if=F_IF, probe=1e-3, tstop=STOP, window=WINDOW)
+
+
+@pytest.mark.parametrize("z_load, s11", [(100.0, 20 * math.log10(1 / 3)), (30.0, 20 * math.log10(20 / 80))])
+def test_front_post_reads_a_known_load(tmp_path, monkeypatch, capsys, z_load, s11):
+    front_record(tmp_path, z_load)
+    figures = run_post(benches.front, tmp_path, monkeypatch, capsys)
+    assert figures["s11_db"] == pytest.approx(s11, abs=0.02)
+    assert figures["switch_ohms"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_front_post_fails_on_a_cut_record(tmp_path, monkeypatch, capsys):
+    front_record(tmp_path, 100.0, stop=1.0e-6)
+    with pytest.raises(MeasurementError):
+        run_post(benches.front, tmp_path, monkeypatch, capsys)
+
+
+def test_front_post_fails_without_its_record(tmp_path, monkeypatch, capsys):
+    write_stimulus(tmp_path, flo=F_LO, f_if=F_IF, probe=1e-3, tstop=STOP, window=WINDOW)
+    with pytest.raises(MeasurementError):
+        run_post(benches.front, tmp_path, monkeypatch, capsys)

@@ -149,7 +149,22 @@ def lo():
     })
 
 
-BENCHES = {"rx": rx, "wake": wake, "sleep": sleep, "lo": lo}
+def front():
+    folder, vdd, _ = environment()
+    flo, f_if, probe_volts, tstop, window = stimulus(folder, "flo", "f_if", "probe", "tstop", "window")
+    time, (port_v, port_i, probe_i) = measure.read_wrdata(folder / "front.txt", 3)
+    complete(time, tstop)
+    start, stop = time[-1] - window, time[-1]
+    probe = mean(time, probe_i, start, stop)
+    if probe == 0:
+        raise measure.MeasurementError("no current through the switch copy")
+    report({
+        "s11_db": measure.s11_db(time, port_v, port_i, flo + f_if, start, stop),
+        "switch_ohms": probe_volts / abs(probe),
+    })
+
+
+BENCHES = {"rx": rx, "wake": wake, "sleep": sleep, "lo": lo, "front": front}
 
 
 def main(argv):
