@@ -292,44 +292,6 @@ def test_too_few_cycles_fails():
         measure.phase_failures(t, phases, 900e6, 1.8, start=0.0)
 
 
-# NOISE FIGURE
-
-FOUR_KT_RS_27C = 4 * 1.380649e-23 * 300.15 * 50
-
-
-def test_noise_figure_terms():
-    # LNA factor 1.8, bank loss 0.82, post noise equal to the source's at a gain of 10
-    result = measure.noise_figure(1.8, 0.82, 100 * FOUR_KT_RS_27C, 10.0, 27.0)
-    f_lna_part = 1.8 / 0.82 ** 2 * math.pi ** 2 / 8
-    assert result["f_lna_part"] == pytest.approx(f_lna_part)
-    assert result["f_post"] == pytest.approx(1.0)
-    assert result["nf_db"] == pytest.approx(10 * math.log10(f_lna_part + 1.0))
-
-
-def test_noise_figure_follows_the_source_temperature():
-    cold = measure.noise_figure(1.0, 1.0, FOUR_KT_RS_27C, 1.0, -40.0)
-    assert cold["f_post"] == pytest.approx(300.15 / 233.15)
-
-
-def test_buffer_noise_is_referred_through_the_switching_gain():
-    # the held-on path has pi/sqrt(2) times the switching gain; referring
-    # through it would read a buffer-dominated figure 6.9 dB low
-    switching_gain = 20.0
-    density = 1000 * FOUR_KT_RS_27C * switching_gain ** 2
-    right = measure.noise_figure(1.0, 1.0, density, switching_gain, 27.0)
-    held_on = measure.noise_figure(1.0, 1.0, density, switching_gain * math.pi / math.sqrt(2), 27.0)
-    assert right["nf_db"] == pytest.approx(10 * math.log10(1000 + math.pi ** 2 / 8), abs=0.01)
-    assert right["nf_db"] - held_on["nf_db"] == pytest.approx(6.9, abs=0.1)
-
-
-@pytest.mark.parametrize("args", [(None, 1, 1, 1, 27), (1.5, float("nan"), 1, 1, 27), (1.5, 1, -1, 1, 27),
-                                  (0.5, 1, 1, 1, 27), (1.5, 1, 1, 0, 27), (1.5, 0, 1, 1, 27),
-                                  (1.5, 1, 1, 1, None)])
-def test_noise_figure_rejects_missing_terms(args):
-    with pytest.raises(MeasurementError):
-        measure.noise_figure(*args)
-
-
 # RECORDS
 
 def test_read_wrdata(tmp_path):

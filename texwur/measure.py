@@ -295,38 +295,60 @@ def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
 
 # NOISE FIGURE ESTIMATE
 
-def source_density(temperature_c):
-    """Open-circuit noise density of the 50-ohm source, in V^2/Hz."""
-    return 4 * BOLTZMANN * (temperature_c + 273.15) * SOURCE_OHMS
+T0_KELVIN = 290.0
 
 
-def noise_figure(f_lna, bank_loss, post_density, switching_gain, temperature_c):
-    """Noise figure estimate of the switching chain and its terms.
+def source_density(kelvin=T0_KELVIN):
+    """One-sided open-circuit noise density of the 50-ohm source, in V^2/Hz."""
+    return 4 * BOLTZMANN * kelvin * SOURCE_OHMS
 
-    f_lna is the LNA's noise factor from .noise with the bank held off.
-    bank_loss is the in-band conversion gain with the bank running over the
-    gain with it held off. post_density is the baseband output noise
-    (V^2/Hz) of the mixer and buffers from .noise with one mixer phase held
-    on, and switching_gain the conversion gain from the source's open-circuit
-    voltage to the same output with the LO running, so the held-on noise is
-    referred through the switching gain. The LNA's noise folds from the odd
-    LO harmonics by pi^2/8.
-    """
-    terms = (("f_lna", f_lna), ("bank_loss", bank_loss), ("post_density", post_density),
-             ("switching_gain", switching_gain), ("temperature_c", temperature_c))
-    for name, value in terms:
+
+def _finite(**terms):
+    for name, value in terms.items():
         if value is None or not math.isfinite(value):
             raise MeasurementError(f"{name} is missing or not finite")
-    if f_lna < 1 or bank_loss <= 0 or post_density < 0 or switching_gain <= 0:
+
+
+def lna_noise_factor(input_density, temperature_c):
+    """LNA noise factor at T0 from the input-referred density of a .noise run.
+
+    The run's input-referred density holds the source resistor's own noise at
+    the run's temperature. That is taken out, and the rest is referred to the
+    source at T0.
+    """
+    _finite(input_density=input_density, temperature_c=temperature_c)
+    own = source_density(temperature_c + 273.15)
+    if temperature_c <= -273.15 or input_density < own * (1 - 1e-6):
+        raise MeasurementError("input noise below the source resistor's own")
+    return 1 + (input_density - own) / source_density()
+
+
+def noise_figure(f_lna, bank_loss, post_density, switching_gain, folding=FOLDING_25PCT):
+    """Noise figure estimate of the switching chain, single-sideband on I + jQ, and its terms.
+
+    f_lna is the LNA's noise factor at T0 from .noise with the bank held off,
+    counting the source in the signal band alone. bank_loss is the in-band
+    conversion gain with the bank running over the gain with it held off.
+    post_density is the one-sided density (V^2/Hz) that the mixer and
+    buffers add on the I output, and as much on Q, from .noise with one
+    mixer phase held on. switching_gain is the amplitude of I over the
+    source's open-circuit amplitude with the LO running, so the held-on
+    noise is referred through the switching gain. folding multiplies the
+    LNA's output noise for what the mixer's LO harmonics fold onto the IF.
+    """
+    _finite(f_lna=f_lna, bank_loss=bank_loss, post_density=post_density,
+            switching_gain=switching_gain, folding=folding)
+    if f_lna < 1 or bank_loss <= 0 or post_density < 0 or switching_gain <= 0 or folding < 1:
         raise MeasurementError("noise terms out of range")
-    f_lna_part = f_lna / bank_loss ** 2 * FOLDING_25PCT
-    f_post = post_density / (source_density(temperature_c) * switching_gain ** 2)
+    f_lna_part = f_lna / bank_loss ** 2 * folding
+    # S/2 from each of I and Q at +f_IF of I + jQ, against 2 G^2 4kT0R_S from the source's upper sideband
+    f_post = post_density / (2 * switching_gain ** 2 * source_density())
     total = f_lna_part + f_post
     return {
         "nf_db": 10 * math.log10(total),
         "f_lna": f_lna,
         "bank_loss_db": db20(bank_loss),
-        "folding": FOLDING_25PCT,
+        "folding": folding,
         "f_lna_part": f_lna_part,
         "f_post": f_post,
         "switching_gain_db": db20(switching_gain),

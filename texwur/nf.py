@@ -1,26 +1,22 @@
-"""Noise figure estimate of the texwur chain: python3 -m texwur.nf.
-
-Runs three ngspice decks in $SIGNOFF_DIR on the chain of spice/texwur.spice:
-a transient with the bank running and one with it held off, which give the
-switching conversion gain and the bank's in-band loss, and a .noise deck
-with the bank held off and mixer phase 0 held on, which gives the LNA's
-noise factor at f_LO + 2 MHz and the mixer and buffer noise at 2 MHz.
-"""
+"""Noise figure estimate of the texwur chain: python3 -m texwur.nf."""
 
 import math
 import os
 import re
 import subprocess
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 from texwur import measure
+from texwur.benches import complete
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "texwur.spice"
 F_IF = 2e6
 AMPLITUDE = 2e-3
 SETTLE = 0.3e-6
+WINDOW = 1e-6
 
 # port positions in the instance lines of spice/texwur.spice
 LNA_PHASES = slice(4, 8)
@@ -47,6 +43,8 @@ def top_variant(text, bank_off=False, mixer_held=False):
     return "\n".join(lines) + "\n"
 
 
+# DECKS
+
 COMMON = """\
 .include {header}
 .include {netlist}
@@ -69,18 +67,19 @@ xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
 TRANSIENT = """\
 texwur conversion gain for the noise estimate
 {common}
-vwant src 0 sin(0 {amplitude} {tone:.9g})
+vwant src 0 sin(0 {amplitude:.6g} {tone:.9g})
 rsrc src port 50
 vport port rf_in 0
 .save v(bb_ip) v(bb_in) v(rf_in) i(vport)
 .control
 set num_threads=1
 tran 40p {stop:.6g}
-wrdata {record} v(bb_ip) v(bb_in) v(rf_in) i(vport)
+wrdata {name}.txt v(bb_ip) v(bb_in) v(rf_in) i(vport)
 .endc
 .end
 """
 
+# The source resistor keeps the name rsrc, by which its own noise is found.
 NOISE = """\
 texwur noise with the bank held off and one mixer phase held on
 {common}
@@ -88,10 +87,11 @@ vwant src 0 dc 0 ac 1
 rsrc src rf_in 50
 .control
 set num_threads=1
-noise v(xdut.lna_p, xdut.lna_n) vwant lin 1 {tone:.9g} {tone:.9g}
-let lna_input_density = inoise_spectrum * inoise_spectrum
-print lna_input_density
+noise v(xdut.lna_p, xdut.lna_n) vwant lin 1 {tone:.9g} {tone:.9g} 1
+echo SECTION lna
+print all
 noise v(bb_ip, bb_in) vwant lin 1 {f_if:.6g} {f_if:.6g} 1
+echo SECTION post
 print all
 .endc
 .end
@@ -109,14 +109,90 @@ def run(folder, name, deck):
     return result.stdout
 
 
-def conversion_gain(folder, name, common, tone):
-    record = f"{name}.txt"
-    run(folder, name, TRANSIENT.format(common=common, amplitude=AMPLITUDE, tone=tone,
-                                       stop=SETTLE + 1e-6, record=record))
-    time, (ip, in_, port_v, port_i) = measure.read_wrdata(folder / record, 4)
-    start, stop = time[-1] - 1e-6, time[-1]
+# CONVERSION GAIN
+
+def transient_settings(deck):
+    """Tone frequency, source amplitude and stop time of a conversion-gain deck."""
+    source = re.search(r"^vwant\s+\S+\s+\S+\s+sin\(\s*0\s+(\S+)\s+([^\s)]+)\s*\)", deck, re.M | re.I)
+    stop = re.search(r"^tran\s+\S+\s+(\S+)\s*$", deck, re.M | re.I)
+    if not source or not stop:
+        raise measure.MeasurementError("the deck has no sine source vwant or no tran line")
+    try:
+        amplitude, tone, stop = float(source.group(1)), float(source.group(2)), float(stop.group(1))
+    except ValueError:
+        raise measure.MeasurementError("the deck's source or stop time is not a plain number") from None
+    if min(amplitude, tone, stop) <= 0:
+        raise measure.MeasurementError("the deck's source or stop time is not positive")
+    return tone, amplitude, stop
+
+
+def record_gain(folder, name):
+    """Amplitude of I at the IF over the source's open-circuit amplitude, from a run's deck and record."""
+    tone, amplitude, stop = transient_settings((folder / f"{name}.sp").read_text())
+    time, (ip, in_, port_v, port_i) = measure.read_wrdata(folder / f"{name}.txt", 4)
+    complete(time, stop)
+    start, stop = time[-1] - WINDOW, time[-1]
     source = measure.source_amplitude(time, port_v, port_i, tone, start, stop)
+    if abs(source / amplitude - 1) > 0.01:
+        raise measure.MeasurementError(
+            f"{name}: source amplitude {source:g} V against {amplitude:g} V in the deck")
     return measure.tone_amplitude(time, ip - in_, F_IF, start, stop) / source
+
+
+def conversion_gain(folder, name, common, tone):
+    run(folder, name, TRANSIENT.format(common=common, amplitude=AMPLITUDE, tone=tone,
+                                       stop=SETTLE + WINDOW, name=name))
+    return record_gain(folder, name)
+
+
+# NOISE RUN
+
+def sections(log, names):
+    """Parts of a log that follow 'SECTION name' lines, each found exactly once."""
+    parts = re.split(r"^SECTION (\w+)\s*$", log, flags=re.M)
+    found = {}
+    for name, text in zip(parts[1::2], parts[2::2]):
+        if name in found:
+            raise measure.MeasurementError(f"section {name} printed twice")
+        found[name] = text
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise measure.MeasurementError(f"sections missing from the noise run: {', '.join(missing)}")
+    return found
+
+
+def run_temperature(log):
+    temperatures = set(re.findall(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", log, re.M))
+    if len(temperatures) != 1:
+        raise measure.MeasurementError("the noise run states no temperature, or more than one")
+    return float(temperatures.pop())
+
+
+def noise_point(text, frequency=None):
+    """Output and input densities (per root hertz) and the elementary output sources of a printed noise point."""
+    values = {}
+    for name, value in re.findall(r"^(\S+) = (\S+)\s*$", text, re.M):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"{name} is not a number: {value}") from None
+    if frequency is not None:
+        printed = values.get("frequency")
+        if printed is None or not abs(printed / frequency - 1) <= 1e-6:
+            raise measure.MeasurementError(f"noise point at {printed} Hz, expected {frequency:g} Hz")
+    total = values.get("onoise_spectrum")
+    sources = {n: v for n, v in values.items() if n.startswith("onoise") and n != "onoise_spectrum"}
+    if total is None or not sources:
+        raise measure.MeasurementError("noise contributions missing from the noise run")
+    if not all(math.isfinite(v) for v in sources.values()) or not math.isfinite(total):
+        raise measure.MeasurementError("noise contributions not finite")
+    # the elementary sources are the names that no other name extends
+    leaves = {n: v for n, v in sources.items()
+              if not any(o != n and o.startswith((n + ".", n + "_")) for o in sources)}
+    every = sum(v ** 2 for v in leaves.values())
+    if abs(every - total ** 2) > 0.01 * total ** 2:
+        raise measure.MeasurementError("noise contributions do not add up to the total")
+    return total, values.get("inoise_spectrum"), leaves
 
 
 # Noise that the mixer and buffers add, with the buffers' gate bias. With one
@@ -125,31 +201,147 @@ def conversion_gain(folder, name, common, tone):
 POST_DEVICES = re.compile(r"\.xdut\.(xmix|xcb\w+|xbias\.(xpcb\w*|xncbr|xrcbr\w*|xrcbf))\.")
 
 
-def post_density(log):
+def post_density(log, frequency=None):
     """Sum of the mixer and buffer noise sources at the output, in V^2/Hz."""
-    sources = dict((name, float(value)) for name, value in
-                   re.findall(r"^(onoise\S*) += ([-+0-9.eE]+)\s*$", log, re.M))
-    total = sources.pop("onoise_spectrum", None)
-    if total is None or not sources:
-        raise measure.MeasurementError("noise contributions missing from the noise run")
-    # the elementary sources are the names that no other name extends
-    leaves = [n for n in sources
-              if not any(o != n and o.startswith((n + ".", n + "_")) for o in sources)]
-    every = sum(sources[n] ** 2 for n in leaves)
-    if abs(every - total ** 2) > 0.01 * total ** 2:
-        raise measure.MeasurementError("noise contributions do not add up to the total")
-    post = [n for n in leaves if POST_DEVICES.search(n)]
+    _, _, leaves = noise_point(log, frequency)
+    post = [v for n, v in leaves.items() if POST_DEVICES.search(n)]
     if not post:
         raise measure.MeasurementError("no mixer or buffer noise sources found")
-    return sum(sources[n] ** 2 for n in post)
+    return sum(v ** 2 for v in post)
 
 
-def printed(log, name):
-    match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
-    if not match:
-        raise measure.MeasurementError(f"{name} missing from the noise run")
-    return float(match.group(1))
+# LNA NOISE BY DEVICE GROUP
 
+LNA_GROUPS = ["m1", "m2", "rx", "loads", "gate_coupling", "bias", "bank", "lna_other"]
+CHAIN_GROUPS = ["source", "mixer", "buffers", "chain_other"]
+
+
+def lna_devices(netlist):
+    """Kind and group of each device in the lna subcircuit of a netlist.
+
+    Works on the schematic and on the flattened extracted netlist alike,
+    whose devices are renumbered but keep their nets. Bulk and body
+    terminals are left out.
+    """
+    lines = []
+    for line in netlist.lower().splitlines():
+        line = re.split(r"[;$]", line)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    header = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+lna\s", line)]
+    if len(header) != 1:
+        raise measure.MeasurementError("the netlist holds no lna subcircuit, or more than one")
+    start = header[0]
+    ports = lines[start].split()[2:]
+    ports = [p for p in ports if "=" not in p]
+    devices = {}
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        words = [w for w in line.split() if "=" not in w]
+        name = words[0]
+        if name.startswith("x"):
+            nodes, model = words[1:-1], words[-1]
+        else:
+            nodes, model = words[1:-1], name
+        if "nfet" in model or (name[0] == "m" and "pfet" not in model and "pmos" not in model):
+            kind, terminals = "nfet", nodes[:3]
+        elif "pfet" in model or "pmos" in model:
+            kind, terminals = "pfet", nodes[:3]
+        elif "res" in model or name[0] == "r":
+            kind, terminals = "res", nodes[:2]
+        elif "cap" in model or name[0] == "c":
+            kind, terminals = "cap", nodes[:2]
+        else:
+            kind, terminals = "other", nodes
+        devices[name] = (kind, terminals)
+    else:
+        raise measure.MeasurementError("the lna subcircuit has no .ends")
+    if not devices:
+        raise measure.MeasurementError("the lna subcircuit holds no devices")
+    return classify(devices, set(ports) | {"x", "g2"})
+
+
+def classify(devices, anchors):
+    """Kind and group of each device, from the nets that it touches.
+
+    A device also reaches every net behind an inner net (one that is not a
+    port, x or g2), so a poly unit in series or a replica's resistor string
+    goes with the device that it feeds.
+    """
+    neighbours = defaultdict(set)
+    for _, terminals in devices.values():
+        inner = [n for n in terminals if n not in anchors]
+        for net in inner:
+            neighbours[net].update(terminals)
+
+    def reach(terminals):
+        seen, todo = set(terminals), [n for n in terminals if n not in anchors]
+        while todo:
+            for net in neighbours[todo.pop()]:
+                if net not in seen:
+                    seen.add(net)
+                    if net not in anchors:
+                        todo.append(net)
+        return seen
+
+    groups = {}
+    for name, (kind, terminals) in devices.items():
+        nets = set(terminals)
+        reached = reach(terminals)
+        if kind == "nfet" and {"lna_p", "x"} <= nets:
+            group = "m1"
+        elif kind == "nfet" and "lna_n" in nets and "g2" in nets:
+            group = "m2"
+        elif kind == "res" and reached == {"x", "vss"}:
+            group = "rx"
+        elif "vdd" in reached or reached & {"lna_p", "lna_n"}:
+            group = "loads"
+        elif "g2" in reached:
+            group = "gate_coupling"
+        elif reached & {"ib_cg", "ib_cs"}:
+            group = "bias"
+        elif reached & {"ph0", "ph1", "ph2", "ph3"}:
+            group = "bank"
+        else:
+            group = "lna_other"
+        groups[name] = (kind, group)
+    return groups
+
+
+def source_group(name, groups):
+    lna = re.search(r"\.xdut\.xlna\.([^.]+)", name)
+    if lna:
+        if lna.group(1) not in groups:
+            raise measure.MeasurementError(f"{name} names no device of the lna's netlist")
+        return groups[lna.group(1)][1]
+    if re.match(r"onoise_rsrc(_|$)", name):
+        return "source"
+    if ".xdut.xmix." in name:
+        return "mixer"
+    if re.search(r"\.xdut\.xcb\w+\.", name):
+        return "buffers"
+    return "chain_other"
+
+
+def lna_shares(total, leaves, groups):
+    """Share of each group in the output noise density, from the elementary sources."""
+    shares = dict.fromkeys(LNA_GROUPS + CHAIN_GROUPS, 0.0)
+    for name, value in leaves.items():
+        shares[source_group(name, groups)] += value ** 2 / total ** 2
+    resistors = [n for n, (kind, _) in groups.items() if kind == "res"]
+    silent = [n for n in resistors
+              if not any(re.search(rf"\.xdut\.xlna\.{re.escape(n)}\.", s) and v > 0 for s, v in leaves.items())]
+    if silent:
+        raise measure.MeasurementError(f"lna resistors without noise in .noise: {', '.join(silent)}")
+    if shares["m1"] == 0 or shares["m2"] == 0 or shares["source"] == 0:
+        raise measure.MeasurementError("no noise found from M1, M2 or the source")
+    return shares
+
+
+# ESTIMATE
 
 def main():
     try:
@@ -157,7 +349,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
+        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
         flo = float(os.environ["SIGNOFF_FLO"])
     except (KeyError, ValueError) as error:
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
@@ -175,10 +367,25 @@ def main():
     held_off = conversion_gain(folder, "nf_bank_off", common("nf_bank_off", bank_off=True), tone)
     log = run(folder, "nf_noise", NOISE.format(common=common("nf_noise", bank_off=True, mixer_held=True),
                                                tone=tone, f_if=F_IF))
-    f_lna = printed(log, "lna_input_density") / measure.source_density(temperature)
-    post = post_density(log)
-    figures = measure.noise_figure(f_lna, running / held_off, post, running, temperature)
+    temperature = run_temperature(log)
+    if abs(temperature - corner_temperature) > 0.01:
+        raise measure.MeasurementError(f"noise run at {temperature} C, corner at {corner_temperature} C")
+    parts = sections(log, ["lna", "post"])
+
+    total, input_density, leaves = noise_point(parts["lna"], tone)
+    if input_density is None or input_density <= 0:
+        raise measure.MeasurementError("input-referred noise missing from the noise run")
+    shares = lna_shares(total, leaves, lna_devices(Path(netlist).read_text()))
+    expected = measure.source_density(temperature + 273.15) / input_density ** 2
+    if abs(shares["source"] / expected - 1) > 0.01:
+        raise measure.MeasurementError(
+            f"the source resistor gives {shares['source']:.4g} of the output noise, 4kTR_S gives {expected:.4g}")
+    f_lna = measure.lna_noise_factor(input_density ** 2, temperature)
+
+    post = post_density(parts["post"], F_IF)
+    figures = measure.noise_figure(f_lna, running / held_off, post, running)
     figures["post_density_nv"] = math.sqrt(post) * 1e9
+    figures.update({f"lna_share_{name}_pct": 100 * value for name, value in shares.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
