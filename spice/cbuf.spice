@@ -11,9 +11,9 @@ xrs in vss vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 * LOAD
 * hvt switch is the branch's low-leakage device, about 105 ohm on
 xmsw top en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-* R_B 3.0 kohm
-xrb top out vss sky130_fd_pr__res_high_po w=1.41 l=11.8
-* C_B 14.6 pF, a 3.6 MHz pole with the 1 pF detector load
-xcb out top sky130_fd_pr__cap_mim_m3_1 w=85.4 l=85.4
+* R_B 4.0 kohm, which lowers the buffer noise against the gain
+xrb top out vss sky130_fd_pr__res_high_po w=1.41 l=15.7
+* C_B 10.7 pF, a 3.4 MHz pole with the 1 pF detector load
+xcb out top sky130_fd_pr__cap_mim_m3_1 w=73.1 l=73.1
 
 .ends cbuf
