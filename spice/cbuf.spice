@@ -15,5 +15,7 @@ xmsw top en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.5 nf=10 ad=14.5 as=1
 xrb top out vss sky130_fd_pr__res_high_po w=1.41 l=15.7
 * C_B 10.7 pF, a 3.4 MHz pole with the 1 pF detector load
 xcb out top sky130_fd_pr__cap_mim_m3_1 w=73.1 l=73.1
+* bottom plate of C_B to the substrate, as in the mixer, until the buffer is drawn
+cbpt top vss 76f
 
 .ends cbuf

@@ -7,6 +7,13 @@ xccp1 lna_p sw_p sky130_fd_pr__cap_mim_m3_1 w=50.2 l=50.2
 xccn0 lna_n sw_n sky130_fd_pr__cap_mim_m3_1 w=50.2 l=50.2
 xccn1 lna_n sw_n sky130_fd_pr__cap_mim_m3_1 w=50.2 l=50.2
 
+* BOTTOM PLATES
+* The kit's MIM model has no bottom plate, so its capacitance to the substrate
+* stands here until the mixer is drawn (12 aF/um2 and 41 aF/um of edge on met3,
+* from the Magic tech file, for two 50.2 um plates).
+cbpp sw_p vss 77f
+cbpn sw_n vss 77f
+
 * SWITCHES
 * 64 um lvt, about 16 ohm on at tt with the sources near 0.45 V
 * phase 0
