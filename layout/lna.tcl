@@ -3,18 +3,19 @@
 set unit_side 28.76         ;# stacked MIM unit of C_in and C_BB
 set cin_columns 4
 set cin_rows 3
-set cf_units 4
-set cf_side 22.21
+set cf_units 5
+set cf_side 28.09
 set cg_side 19.21
 set m1_fingers 54
-set m2_fingers 96
-set rf_length 9.50
+set m2_fingers 112
+set m2_replica_width 1.6
+set rf_length 7.1
 set load_cg_fingers 20
-set load_cs_fingers 40
-set load_cg_units 4
-set load_cs_units 9
+set load_cs_fingers 94
+set load_cg_units 3
+set load_cs_units 21
 set load_length 6.96
-set rx_units 6
+set rx_units 5
 set rx_length 7.48
 set replica_units 10
 
@@ -334,7 +335,6 @@ for {set k -9} {$k <= 9} {incr k} {
 # bus of its net, and the buses run between the core and C_in.
 set core_x -240.0
 set bus_order {g2 x lna_p lna_n xr pl1 pl2 ib_cg ib_cs en_l vdd vss}
-set port_top 262.0
 
 proc bus_x {net} {
     return [expr {-270.0 - 2.5 * [lsearch $::bus_order $net]}]
@@ -410,7 +410,7 @@ proc cap_column {name side units} {
 }
 
 edit lna
-set y_rows {rr 18 rx 32 m1r 42 m1 48 m2r 54 m2a 60 m2b 66 rf 78 off1 75 off2 81 rl 94 pl1 111 pl2 119}
+set y_rows {rr 18 rx 32 m1r 42 m1 48 m2r 54 m2a 60 m2b 66 rf 78 off1 76 off2 80 rl 94 pl1 111 pl2a 119 pl2b 127}
 dict with y_rows {}
 
 # replica chain and R_X
@@ -428,7 +428,7 @@ mos m1 nfet_01v8_lvt $core_x $m1 3.2 0.2 $m1_fingers 1.0
 tap_mos m1 ib_cg lna_p x
 
 # common-source device in two rows beside its replica
-mos m2r nfet_01v8_lvt $core_x $m2r 3.2 0.2 1 1.0
+mos m2r nfet_01v8_lvt $core_x $m2r $m2_replica_width 0.2 1 1.0
 tap_mos m2r ib_cs ib_cs vss
 foreach row {m2a m2b} {
     mos $row nfet_01v8_lvt $core_x [set $row] 3.2 0.2 [expr {$m2_fingers / 2}] 1.0
@@ -445,18 +445,20 @@ mos off2 nfet_01v8 [expr {$core_x + 2.0}] $off2 0.42 0.15 1 1.0
 tap_mos off2 en_l ib_cs vss
 
 # load poly, each branch's units together
-resistor rl1 1p41 [expr {$core_x - 12.0}] $rl 1.41 $load_length $load_cg_units 0
+resistor rl1 1p41 [expr {$core_x - 18.0}] $rl 1.41 $load_length $load_cg_units 0
 tap pl1 $::dev(rl1,left) [expr {$::dev(rl1,top) + 0.6}] m1
 tap lna_p $::dev(rl1,left) [expr {$::dev(rl1,bottom) + 0.6}] m1
-resistor rl2 1p41 [expr {$core_x + 6.0}] $rl 1.41 $load_length $load_cs_units 0
+resistor rl2 1p41 [expr {$core_x + 10.0}] $rl 1.41 $load_length $load_cs_units 0
 tap pl2 $::dev(rl2,left) [expr {$::dev(rl2,top) - 0.6}] m1
 tap lna_n $::dev(rl2,left) [expr {$::dev(rl2,bottom) - 0.6}] m1
 
 # load switches in their own well
 mos pl1 pfet_01v8_hvt $core_x $pl1 5 0.5 $load_cg_fingers 1.0
 tap_mos pl1 en_l vdd pl1
-mos pl2 pfet_01v8_hvt $core_x $pl2 5 0.5 $load_cs_fingers 1.0
-tap_mos pl2 en_l vdd pl2
+foreach row {pl2a pl2b} {
+    mos $row pfet_01v8_hvt $core_x [set $row] 5 0.5 [expr {$load_cs_fingers / 2}] 1.0
+    tap_mos $row en_l vdd pl2
+}
 
 # guard rings: substrate round the core, well taps round the loads
 ring p -266.0 9.0 -206.0 101.0
@@ -464,28 +466,33 @@ foreach y {38.8 45.0 51.0 57.0 63.0 69.0} {
     strip p -266.0 [expr {$y - 0.3}] -206.0 [expr {$y + 0.3}]
 }
 tap vss -265.7 9.3 m1
-rect nwell -266.0 103.5 -206.0 127.5
-ring n -265.5 104.0 -206.5 127.0
+rect nwell -266.0 103.5 -206.0 135.5
+ring n -265.5 104.0 -206.5 135.0
+foreach y {115.0 123.0} {
+    strip n -265.5 [expr {$y - 0.3}] -206.5 [expr {$y + 0.3}]
+}
 tap vdd -265.2 104.3 m1
 
 # C_G above the core, its bottom plate to the bank's vss sheet
+set cg_y 148.0
 cap_column cg $cg_side 1
-place cg 0 -250.0 140.0
-rect m4 [bus_x ib_cg] 139.5 -248.0 140.5
-via_at 3 4 [bus_x ib_cg] 140.0
-lappend taps(ib_cg) 140.0
-rect m4 [expr {-250.0 + $cg_side / 2.0 + 1.2}] 138.0 -194.0 142.0
-via_at 3 4 -195.0 140.0 0.8
+place cg 0 -250.0 $cg_y
+rect m4 [bus_x ib_cg] [expr {$cg_y - 0.5}] -248.0 [expr {$cg_y + 0.5}]
+via_at 3 4 [bus_x ib_cg] $cg_y
+lappend taps(ib_cg) $cg_y
+rect m4 [expr {-250.0 + $cg_side / 2.0 + 1.2}] [expr {$cg_y - 2.0}] -194.0 [expr {$cg_y + 2.0}]
+via_at 3 4 -195.0 $cg_y 0.8
 
 # C_F above C_G, top plates to x and bottom plates straight to the g2 bus
 cap_column cf $cf_side $cf_units
-set cf_y [expr {160.0 + $cf_side / 2.0}]
+set cf_y [expr {$cg_y + 20.0 + $cf_side / 2.0}]
 place cf 0 -250.0 $cf_y
 rect m4 [bus_x x] [expr {$cf_y - 0.5}] -248.0 [expr {$cf_y + 0.5}]
 via_at 3 4 [bus_x x] $cf_y
 lappend taps(x) $cf_y
 rect m3 [bus_x g2] [expr {$cf_y + 3.0}] [expr {-250.0 - $cf_side / 2.0}] [expr {$cf_y + 4.0}]
 lappend taps(g2) [expr {$cf_y + 3.5}]
+set port_top [expr {ceil($cf_y + ($cf_units - 1) * ($cf_side + 3.5) + $cf_side / 2.0)}]
 
 # X FROM THE HUB TO C_IN AND THE CORE
 # C_in is flipped so that its middle-plate bar lies just above the x line.
