@@ -33,12 +33,14 @@ construction.
 The LNA core sits west of the bank in rows, each inside one substrate ring
 with tap strips between the transistor rows. From the bottom: the replica
 chain, R_X, M1's replica, M1, M2's replica, M2 in two rows, R_F with the two
-sleep clamps, and the load poly (four units for the common-gate branch, nine
-for the common-source branch, each group together). The two load switches sit
-above in their own n-well with an n-tap ring. Every transistor and resistor
-terminal leaves on metal 2 to a vertical metal 3 bus of its net, and the buses run between the core and
-C_in. C_G and the C_F column stand above the core, and C_in (with X on its
-middle plates and rf_in on metal 3 and metal 5) lies furthest west.
+sleep clamps, and the load poly (three units for the common-gate branch, 21
+for the common-source branch, each group together). The load switches sit
+above in their own n-well, the common-gate one in one row and the
+common-source one in two, with an n-tap ring and n-tap strips between the
+rows. Every transistor and resistor terminal leaves on metal 2 to a vertical
+metal 3 bus of its net, and the buses run between the core and C_in. C_G
+and the C_F column stand above the core, and C_in (with X on its middle
+plates and rf_in on metal 3 and metal 5) lies furthest west.
 
 Every port is labelled on metal in the top cell. rf_in is on metal 3 at the
 west edge of C_in, the phases on metal 2 just outside the bank ring, and the
@@ -67,15 +69,15 @@ kit's model (2 fF/um^2 on the drawn size plus 0.15 um).
      - 28.76
      - 80.2 pF
    * - C_F
-     - 4 cap_mim_m3_1
-     - 22.21
-     - 4.0 pF
+     - 5 cap_mim_m3_1
+     - 28.09
+     - 8.0 pF
    * - C_G
      - 1 cap_mim_m3_1
      - 19.21
      - 0.75 pF
 
-That makes 221 MIM devices. Both decks accept the stacked pairs, so no
+That makes 222 MIM devices. Both decks accept the stacked pairs, so no
 capacitor fell back to a single plate. The m3_2 unit is mirrored over the
 m3_1 unit, so that the two contact strips land on opposite sides. The m3_1
 unit is drawn with ``end_spacing 1.4``, because its contact strip (metal 4 on
@@ -86,11 +88,40 @@ generator interleaves the contacts below 0.26 um of gate length, so the
 script calls it with ``min_allc 0`` and joins the end contacts with poly, li
 and metal 1 bars.
 
-The sizes that a later redesign may change (M2's fingers, C_F, C_G, R_F's
-length and the load units and switches) are variables at the top of the
-script.
+We draw the core devices at the schematic's sizes. M2 and the
+common-source load switch are split into two equal rows, which LVS merges
+back into one device each.
 
-The cell is 670.1 um by 462.6 um (309,988 um^2).
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drawn
+   * - M2
+     - 2 rows of 56 fingers, 3.2 um each (358.4 um)
+   * - M2's replica
+     - 1 finger, 1.6 um
+   * - Common-source load switch
+     - 2 rows of 47 fingers, 5 um each (470 um)
+   * - Common-source load poly
+     - 21 units
+   * - Common-gate load switch
+     - 20 fingers, 5 um each (100 um)
+   * - Common-gate load poly
+     - 3 units
+   * - R_X
+     - 5 units
+   * - R_F
+     - 1 unit, 0.69 um by 7.1 um
+
+The sizes that a later redesign may change (M2's fingers and its replica's
+width, C_F, C_G, R_F's length, R_X's units and the load units and switches)
+are variables at the top of the script.
+
+The cell is 670.1 um by 523.6 um (350,864 um^2). It was 462.6 um tall
+before the redesign. The C_F column is 55 um taller with five units of
+28.09 um, and the second row of the common-source load switch moves C_G and
+C_F up by 8 um.
 
 Results
 -------
@@ -127,33 +158,35 @@ copy of one bank switch held on at the DC voltage of X.
      - switch_ohms
    * - tt
      - 433 MHz
-     - -10.67
-     - 19.21
+     - -10.12
+     - 19.34
    * - tt
      - 868 MHz
-     - -9.55
-     - 19.21
+     - -8.52
+     - 19.34
    * - ss
      - 433 MHz
-     - -10.49
-     - 18.86
+     - -9.98
+     - 19.01
    * - ss
      - 868 MHz
-     - -9.31
-     - 18.86
+     - -8.28
+     - 19.01
    * - ff
      - 433 MHz
-     - -10.77
-     - 18.77
+     - -10.19
+     - 18.87
    * - ff
      - 868 MHz
-     - -9.78
-     - 18.77
+     - -8.74
+     - 18.87
 
-On the schematic the same bench gave -11.36 dB and 19.21 ohm at tt, 868 MHz
+The worst case is ss at 868 MHz, 0.28 dB inside the limit. On the schematic
+the same bench gave -10.33 dB at tt and -9.95 dB at ss, both at 868 MHz
 (``signoff sim signoff/lna.toml front --corner tt --schematic --at
-flo=868e6``). The layout loses about 1.8 dB there. The largest extracted
-wiring capacitances are these (``signoff extract signoff/lna.toml lna``).
+flo=868e6``, and the same with ``--corner ss``). The layout loses 1.8 dB at
+tt, as before the redesign, and 1.7 dB at ss. The largest extracted wiring
+capacitances are these (``signoff extract signoff/lna.toml lna``).
 
 .. list-table::
    :header-rows: 1
@@ -165,11 +198,15 @@ wiring capacitances are these (``signoff extract signoff/lna.toml lna``).
    * - rf_in to x
      - 1.87 pF (beside C_in)
    * - g2 to x
-     - 199 fF (beside C_F)
+     - 384 fF (beside C_F)
    * - rf_in to vss
      - 197 fF (C_in's bottom plate)
    * - x to vss
-     - 149 fF
+     - 151 fF
+   * - g2 to vss
+     - 133 fF (C_F's bottom plate)
+   * - lna_n to vss
+     - 105 fF
    * - each phase to vss
      - 53 fF (under the vss sheet)
 
@@ -190,8 +227,18 @@ Problems met
   the 2 um phase lines under the sheet carried 71 fF each. The sheet is now
   slotted under the X line and the phase lines are 1 um wide (53 fF). With
   both changes S11 at tt, 868 MHz went from -9.41 dB (``signoff sim
-  signoff/lna.toml front --corner tt --at flo=868e6``) to -9.55 dB in the run
-  above.
+  signoff/lna.toml front --corner tt --at flo=868e6``) to -9.55 dB in the
+  sign-off run of the first layout, before the redesign.
+- With R_F at 7.1 um its terminal taps landed on the metal 2 taps of the
+  sleep clamps, which shorted ib_cs to vss. The clamps now sit 2 um either
+  side of R_F's centre (3 um before), so that their taps lie between R_F's.
+- With three rows of load switches the middle row lay 15 um from the n-tap
+  ring, and Magic flagged 36 places (LU.3). We added n-tap strips between
+  the switch rows.
+- Now that the cell is more than 500 um on both sides, Magic writes an
+  areaid.lowTapDensity marker (81/14, the orange outline in the picture)
+  over the cell's box shrunk by 250 um.
+  Both decks pass with it in the GDS.
 
 Commands
 --------
