@@ -237,8 +237,7 @@ Problems met
   the switch rows.
 - Now that the cell is more than 500 um on both sides, Magic writes an
   areaid.lowTapDensity marker (81/14, the orange outline in the picture)
-  over the cell's box shrunk by 250 um.
-  Both decks pass with it in the GDS.
+  over the cell's box shrunk by 250 um. Both decks pass with it in the GDS.
 
 Commands
 --------
