@@ -128,14 +128,27 @@ def sleep():
 
 
 def lo():
-    folder, vdd, flo = environment()
+    folder, _, _ = environment()
+    run = measure.read_printed(folder / "lo_run.txt", ["lo_frequency", "supply", "tstart", "tstop"])
+    flo, vdd, start, stop = run["lo_frequency"], run["supply"], run["tstart"], run["tstop"]
     time, waves = measure.read_wrdata(folder / "lo.txt", 8)
-    complete(time, LO_SETTLE + LO_CYCLES / flo)
-    start = time[-1] - 105 / flo
-    bank, bank_cycles = measure.phase_failures(time, waves[:4], flo, vdd, start)
-    mixer, mixer_cycles = measure.phase_failures(time, waves[4:], flo, vdd, start)
+    complete(time, stop)
+    level_time, (bank_source, bank_vth, mixer_p, mixer_p_vth, mixer_n, mixer_n_vth) = \
+        measure.read_wrdata(folder / "lo_levels.txt", 6)
+    complete(level_time, stop)
+
+    # each switch turns on at its source voltage plus its threshold there
+    def average(signal):
+        return mean(level_time, signal, start, stop)
+    bank_level = average(bank_source) + average(bank_vth)
+    mixer_level = min(average(mixer_p) + average(mixer_p_vth), average(mixer_n) + average(mixer_n_vth))
+
+    bank, bank_cycles = measure.phase_failures(time, waves[:4], flo, vdd, start, turn_on=bank_level)
+    mixer, mixer_cycles = measure.phase_failures(time, waves[4:], flo, vdd, start, turn_on=mixer_level)
     widths = [fall - rise for wave in waves for rise, fall in measure.high_intervals(time, wave, vdd / 2)
               if rise >= start]
+    if not widths:
+        raise measure.MeasurementError("no phase pulses in the judged window")
     report({
         "failures": bank + mixer,
         "bank_failures": bank,
@@ -143,6 +156,13 @@ def lo():
         "cycles": min(bank_cycles, mixer_cycles),
         "width_min_pct": 100 * min(widths) * flo,
         "width_max_pct": 100 * max(widths) * flo,
+        "dead_time_bank_ps": 1e12 * measure.least_dead_time(time, waves[:4], bank_level, start),
+        "dead_time_mixer_ps": 1e12 * measure.least_dead_time(time, waves[4:], mixer_level, start),
+        "dead_time_bank_half_ps": 1e12 * measure.least_dead_time(time, waves[:4], vdd / 2, start),
+        "turn_on_bank_v": bank_level,
+        "turn_on_mixer_v": mixer_level,
+        "bank_source_v": average(bank_source),
+        "mixer_source_v": min(average(mixer_p), average(mixer_n)),
     })
 
 

@@ -249,20 +249,25 @@ def high_intervals(time, signal, level):
 
 
 def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
-                   min_width=0.20, max_width=0.25):
+                   min_width=0.20, max_width=0.25, turn_on=None):
     """Count LO cycles in which a four-phase set breaks order, overlap or width.
 
-    A cycle runs from one rising edge of phase 0 to the next. It fails when
-    phases 1 to 3 do not each rise once, in order, inside it; when two
-    phases are above vdd/2 at once; or when a pulse that starts in it is
-    narrower than min_width or wider than max_width of the LO period.
-    Returns (failures, cycles).
+    A cycle runs from one rising edge of phase 0 to the next at vdd/2. It
+    fails when phases 1 to 3 do not each rise once, in order, inside it;
+    when two phases are above the switch's turn-on level at once, within
+    the cycle or against the first pulse of the next one; or when a pulse
+    that starts in it is narrower than min_width or wider than max_width of
+    the LO period at vdd/2. turn_on defaults to vdd/2. Returns (failures,
+    cycles).
     """
     if len(phases) != 4:
         raise MeasurementError("four phases expected")
     time = np.asarray(time)
     period = 1.0 / f_lo
     level = vdd / 2
+    turn_on = level if turn_on is None else turn_on
+    if not 0 < turn_on < vdd:
+        raise MeasurementError(f"turn-on level {turn_on:g} V outside the supply")
     pulses = [[p for p in high_intervals(time, v, level) if p[0] >= start] for v in phases]
     starts = [p[0] for p in pulses[0]]
     cycles = len(starts) - 1
@@ -273,6 +278,12 @@ def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
             raise MeasurementError(f"record holds {expected} LO cycles, fewer than {min_cycles}")
         return expected, expected
     every = sorted((rise, fall, k) for k, set_ in enumerate(pulses) for rise, fall in set_)
+
+    # pulses at the turn-on level belong to the cycle that holds their middle
+    conducting = sorted((rise, fall) for v in phases for rise, fall in high_intervals(time, v, turn_on)
+                        if rise >= start - period / 4)
+    middles = np.array([(rise + fall) / 2 for rise, fall in conducting])
+
     failures = 0
     for n in range(cycles):
         begin, end = starts[n], starts[n + 1]
@@ -282,15 +293,75 @@ def phase_failures(time, phases, f_lo, vdd, start, min_cycles=100,
         for rise, fall, _ in inside:
             width = (fall - rise) / period
             bad |= not (min_width <= width <= max_width)
+
+        held = [conducting[j] for j in np.nonzero((middles >= begin) & (middles < end))[0]]
         latest_fall = -math.inf
-        for rise, fall, _ in inside:
+        for rise, fall in held:
             bad |= rise < latest_fall
             latest_fall = max(latest_fall, fall)
-        following = [p for p in every if p[0] >= end]
-        if inside and following and following[0][0] < inside[-1][1]:
+        following = [conducting[j] for j in np.nonzero(middles >= end)[0]]
+        if held and following and following[0][0] < latest_fall:
             bad = True
         failures += bool(bad)
     return failures, cycles
+
+
+def dead_times(time, phases, level, start, min_pairs):
+    """Gaps at level from each phase falling to the next phase rising.
+
+    Phase 3 is followed by phase 0 of the next cycle. Each pulse is paired
+    with the first rise of the next phase after its own rise, so an overlap
+    gives a negative gap. Returns one array of gaps for each pair (k, k+1).
+    """
+    if len(phases) != 4:
+        raise MeasurementError("four phases expected")
+    time = np.asarray(time)
+    pulses = [[p for p in high_intervals(time, v, level) if p[0] >= start] for v in phases]
+    gaps = []
+    for k in range(4):
+        rises = np.array([rise for rise, _ in pulses[(k + 1) % 4]])
+        pair = []
+        for rise, fall in pulses[k]:
+            later = rises[rises > rise]
+            if later.size:
+                pair.append(later[0] - fall)
+        if len(pair) < min_pairs:
+            raise MeasurementError(
+                f"phases {k} and {(k + 1) % 4} give {len(pair)} gaps at {level:g} V, fewer than {min_pairs}")
+        gaps.append(np.array(pair))
+    return gaps
+
+
+def least_dead_time(time, phases, level, start, min_pairs=100):
+    """Least gap at level between adjacent phases of a four-phase set."""
+    return float(min(pair.min() for pair in dead_times(time, phases, level, start, min_pairs)))
+
+
+def read_printed(path, names):
+    """Values that an ngspice 'print ... > file' wrote as 'name = value' lines."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, sign, value = line.partition("=")
+        try:
+            if not sign:
+                raise ValueError
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: cannot read the line {line!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    result = {name: values[name] for name in names}
+    if not all(math.isfinite(v) for v in result.values()):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return result
 
 
 # NOISE FIGURE ESTIMATE
