@@ -179,7 +179,8 @@ def lo_run(folder, stop_cycles=110, level_cycles=110):
     level_time = t[t <= level_cycles * PERIOD]
     flat = [np.full_like(level_time, v) for v in (0.36, 0.64, 0.44, 0.62, 0.42, 0.63)]
     write_columns(folder / "lo_levels.txt", level_time, flat)
-    stop = t[-1]
+    # the deck prints its stop time in full and ngspice ends the record at six digits
+    stop = stop_cycles * PERIOD
     (folder / "lo_run.txt").write_text(
         f"lo_frequency = {F_LO:.12e}\nsupply = {VDD:.12e}\ntstart = {5 * PERIOD:.12e}\ntstop = {stop:.12e}\n")
 

@@ -139,7 +139,7 @@ def lo():
 
     # each switch turns on at its source voltage plus its threshold there
     def average(signal):
-        return mean(level_time, signal, start, stop)
+        return mean(level_time, signal, start, level_time[-1])
     bank_level = average(bank_source) + average(bank_vth)
     mixer_level = min(average(mixer_p) + average(mixer_p_vth), average(mixer_n) + average(mixer_n_vth))
 
