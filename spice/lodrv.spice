@@ -33,34 +33,34 @@ xbk3cn ph3 bk3b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61
 
 * MIXER DRIVERS
 * Two 64 um switches and 50 fF a phase. The mixer has no edge limit, so its last stage is smaller
-* than the load ratio would give and its edges run about 20 ps slower than the bank's.
+* than the load ratio would give and its edges run about 15 ps slower than the bank's.
 xmx0ap mx0a p0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx0an mx0a p0b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx0bp mx0b mx0a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xmx0bn mx0b mx0a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx0cp mx0 mx0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=6 ad=4.06 as=5.413 pd=29.74 ps=39.65
-xmx0cn mx0 mx0b vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=4 ad=1.667 as=2.501 pd=12.66 ps=18.99
+xmx0cp mx0 mx0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15 $ a rise near the fall at ss keeps the 900 MHz pulse above 20 %
+xmx0cn mx0 mx0b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 xmx1ap mx1a p1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx1an mx1a p1b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx1bp mx1b mx1a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xmx1bn mx1b mx1a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx1cp mx1 mx1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=6 ad=4.06 as=5.413 pd=29.74 ps=39.65
-xmx1cn mx1 mx1b vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=4 ad=1.667 as=2.501 pd=12.66 ps=18.99
+xmx1cp mx1 mx1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15
+xmx1cn mx1 mx1b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 xmx2ap mx2a p2b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx2an mx2a p2b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx2bp mx2b mx2a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xmx2bn mx2b mx2a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx2cp mx2 mx2b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=6 ad=4.06 as=5.413 pd=29.74 ps=39.65
-xmx2cn mx2 mx2b vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=4 ad=1.667 as=2.501 pd=12.66 ps=18.99
+xmx2cp mx2 mx2b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15
+xmx2cn mx2 mx2b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 xmx3ap mx3a p3b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx3an mx3a p3b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx3bp mx3b mx3a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xmx3bn mx3b mx3a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx3cp mx3 mx3b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=6 ad=4.06 as=5.413 pd=29.74 ps=39.65
-xmx3cn mx3 mx3b vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=4 ad=1.667 as=2.501 pd=12.66 ps=18.99
+xmx3cp mx3 mx3b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15
+xmx3cn mx3 mx3b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 * SLEEP CLAMPS
 * en_l is high in sleep and comes from the vdd domain, so the clamps hold every switch gate at vss
