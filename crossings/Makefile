@@ -1,7 +1,7 @@
 CROSSINGS_CONFIG := crossings/texwur.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_PVT := ss_hot ff_hot_low ss_rc_low ff_rc_high sf fs
-CROSSINGS_CLOCK := skew_late skew_early duty_48 duty_52
+CROSSINGS_CLOCK := skew_late skew_early duty_48 duty_52 ff_skew_late ff_skew_early
 CROSSINGS_FLO := 400e6 900e6
 
 .PHONY: crossings-lo

@@ -31,7 +31,7 @@ Fix
 - ckp and ckn come from a cross-coupled NAND pair fed by clk_p and clk_n.
   Each gating clock rises only after the other has fallen, so the dead time
   is one NAND delay whatever the skew or duty of the input clock. The output
-  inverters (6 um up, 1.6 um down) trim it to 25 ps at vdd/2 at tt.
+  inverters (6 um up, 1.6 um down) trim it to 23 to 25 ps at vdd/2 at tt.
 - With the interlock the gating clocks fall later than before, and the
   selects i and qb then changed up to 28 ps before their window closed,
   which left the end of the pulse to the weak holder in phgen. Two small
@@ -100,6 +100,13 @@ The first cut gave 25.6 ps (bank) and 31.7 ps (mixer) at tt, 400 MHz, and
 grows from ff to ss about twice over, because it is a gate delay. That
 spread is what limits it: more dead time at ff narrows the 900 MHz pulses
 at ss and 85 C, which are at 20.26 % (see the note on the LO crossings).
+
+With mismatch, ``signoff sim signoff/texwur.toml lo -j 1 --samples 8
+--corner tt --at flo=400e6`` gave 22.6 to 31.1 ps for the bank (sigma
+2.9 ps) and 30.6 to 37.4 ps for the mixer. The row lo_dead_time_mismatch
+holds the bank, the thinner set, to 18 ps. ff takes 17.4 ps off the tt dead
+time at 400 MHz, so a draw that keeps 18 ps at tt would stay positive at ff.
+The nine runs took 5.3 minutes on one core.
 
 The whole lo deck drew 15.53 mW at tt, 900 MHz against 15.23 mW for the
 first cut (average vdd current over the last 100 cycles, from a copy of the
