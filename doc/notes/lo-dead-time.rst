@@ -108,6 +108,14 @@ holds the bank, the thinner set, to 18 ps. ff takes 17.4 ps off the tt dead
 time at 400 MHz, so a draw that keeps 18 ps at tt would stay positive at ff.
 The nine runs took 5.3 minutes on one core.
 
+The receiver chain still converts as before. ``signoff sim
+signoff/texwur.toml rx -j 1 --samples 0 --corner tt --at flo=868e6`` gave
+22.95 dB of gain, a sideband of 49.3 dB and 14.64 mW, against 22.94 dB,
+59.7 dB and 14.36 mW for the first cut in the same run. The pulse widths at
+tt, 900 MHz now vary by about 0.2 % of the period from cycle to cycle
+(0.02 % in the first cut), which may account for the lower sideband. That
+cause was not traced.
+
 The whole lo deck drew 15.53 mW at tt, 900 MHz against 15.23 mW for the
 first cut (average vdd current over the last 100 cycles, from a copy of the
 deck that also saves i(vdd)). The mixer drivers take 0.2 mW of the rise.
