@@ -8,8 +8,8 @@ iref 0 ibias 20u
 rref ibias 0 1meg
 
 * LO CLOCK AT 2 FLO, 50 PS 10-90 EDGES, 100 OHM
-* The corner sets skew (clk_n late against clk_p) and duty (clk_p high, clk_n its complement);
-* this deck holds no default for them, because a deck's .param would override the corner's.
+* The corner sets skew (clk_n late against clk_p) and duty (clk_p high, clk_n its complement).
+* This deck holds no default for them, because a deck's .param would override the corner's.
 .param tclk={0.5/flo} tedge=62.5p tlead=20p
 vclkp clkp_src 0 pulse(0 {vdd} {tlead} {tedge} {tedge} {duty*tclk-tedge} {tclk})
 vclkn clkn_src 0 pulse({vdd} 0 {tlead+skew} {tedge} {tedge} {duty*tclk-tedge} {tclk})

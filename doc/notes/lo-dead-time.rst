@@ -30,24 +30,34 @@ Fix
 
 - ckp and ckn come from a cross-coupled NAND pair fed by clk_p and clk_n.
   Each gating clock rises only after the other has fallen, so the dead time
-  is one NAND delay whatever the skew or duty of the input clock. The output
-  inverters (6 um up, 1.6 um down) trim it to 23 to 25 ps at vdd/2 at tt.
+  is one NAND delay whatever the skew or duty of the input clock.
 - With the interlock the gating clocks fall later than before, and the
   selects i and qb then changed up to 28 ps before their window closed,
   which left the end of the pulse to the weak holder in phgen. Two small
-  inverters now hold every select back, so it changes about 58 ps after its
+  inverters now hold every select back, so it changes about 47 ps after its
   gating clock has fallen (tt, 900 MHz).
 - The mixer drivers' last stage went from 28/11.5 um to 34/14 um. With the
   smaller stage the mixer's rise lagged at ss, and its 900 MHz pulses came
   to 20.1 % of the period.
+- The dead time at the switches is the interlock's less the difference
+  between the falling and the rising path through phgen and the drivers.
+  That difference shrinks at hot corners, because the rising path holds
+  more PMOS delay. It was 14 ps at tt and 5 ps at ss, 85 C (900 MHz). With
+  the interlock alone the dead time at vdd/2 went from 23.4 ps at tt
+  (400 MHz) to 47.6 ps at ss, 85 C (900 MHz), which left the pulses there
+  at 20.26 %.
+  Stronger pull-ups in the drivers' middle stage (8 um in the bank, 8.7 um
+  in the mixer) and a weaker pull-down in the gating clock's inverters
+  (1.3 um) now give 26.6 ps at tt and 46.2 ps at ss, 85 C, and raised the
+  least dead time at ff from 13.9 ps to 18.5 ps.
 
 Results
 -------
 
-``signoff sim signoff/texwur.toml lo -j 2 --samples 0 --corner tt,ss,ff``
-on the schematics. Dead times are the least over 100 cycles, in ps, at the
-turn-on voltage printed beside them. Widths are at vdd/2, in % of the LO
-period, over all eight phases.
+``signoff sim signoff/texwur.toml lo -j 1 --samples 0`` on the schematics,
+which runs lo_logic at tt, ss and ff and lo_logic_slow_hot. Dead times are
+the least over 100 cycles, in ps, at the turn-on voltage printed beside
+them. Widths are at vdd/2, in % of the LO period, over all eight phases.
 
 .. list-table::
    :header-rows: 1
@@ -59,64 +69,74 @@ period, over all eight phases.
      - Mixer turn-on
      - Widths
    * - tt, 400 MHz
-     - 31.3
+     - 33.5
      - 1.00 V
-     - 35.9
+     - 40.5
      - 1.04 V
-     - 24.06 to 24.12
+     - 23.91 to 23.94
    * - tt, 900 MHz
-     - 32.7
+     - 34.6
      - 1.00 V
-     - 38.8
+     - 41.9
      - 1.04 V
-     - 22.54 to 22.80
+     - 22.19 to 22.56
    * - ss, 400 MHz
-     - 48.1
+     - 51.9
      - 1.12 V
-     - 63.0
+     - 68.0
      - 1.18 V
-     - 23.98 to 24.09
+     - 23.66 to 23.88
    * - ss, 900 MHz
-     - 57.7
+     - 62.0
      - 1.10 V
-     - 79.2
+     - 83.6
      - 1.17 V
-     - 21.34 to 21.87
+     - 20.78 to 21.39
    * - ff, 400 MHz
-     - 13.9
+     - 18.5
      - 0.87 V
-     - 14.3
+     - 19.9
      - 0.90 V
-     - 24.23 to 24.25
+     - 24.02 to 24.06
    * - ff, 900 MHz
-     - 14.9
+     - 19.1
      - 0.87 V
-     - 17.0
+     - 21.3
      - 0.89 V
-     - 23.01 to 23.15
+     - 22.62 to 22.81
+   * - ss at 85 C, 900 MHz
+     - 61.4
+     - 1.01 V
+     - 79.8
+     - 1.08 V
+     - 20.38 to 20.81
+
+The bank gates keep their 60 ps edge at ss and 1.7 V. At 900 MHz they rise
+in 54.4 ps and fall in 41.0 ps (20 to 80 %) at -40 C, and 56.9 ps and
+47.5 ps at 85 C, from the records of the same runs.
 
 The first cut gave 25.6 ps (bank) and 31.7 ps (mixer) at tt, 400 MHz, and
-12.5 ps and 9.9 ps at ff, 400 MHz, from the same deck. The dead time now
-grows from ff to ss about twice over, because it is a gate delay. That
-spread is what limits it: more dead time at ff narrows the 900 MHz pulses
-at ss and 85 C, which are at 20.26 % (see the note on the LO crossings).
+12.5 ps and 9.9 ps at ff, 400 MHz, from the same deck. The dead time is a
+gate delay and still doubles from tt to ss at 85 C. That spread is what
+limits it: more dead time at ff narrows the 900 MHz pulses at ss and 85 C,
+and less fails the 52 % clock at 400 MHz (see the note on the LO
+crossings).
 
 With mismatch, ``signoff sim signoff/texwur.toml lo -j 1 --samples 8
---corner tt --at flo=400e6`` gave 22.6 to 31.1 ps for the bank (sigma
-2.9 ps) and 30.6 to 37.4 ps for the mixer. The row lo_dead_time_mismatch
-holds the bank, the thinner set, to 18 ps. ff takes 17.4 ps off the tt dead
-time at 400 MHz, so a draw that keeps 18 ps at tt would stay positive at ff.
-The nine runs took 5.3 minutes on one core.
+--corner tt --at flo=400e6`` gave 25.4 to 33.3 ps for the bank (sigma
+2.9 ps) and 34.8 to 40.5 ps for the mixer. The row lo_dead_time_mismatch
+holds the bank, the thinner set, to 18 ps. ff takes 15.0 ps off the tt dead
+time at 400 MHz, so a draw that keeps 18 ps at tt would keep about 3 ps at
+ff. The nine runs took about 5 minutes on one core.
 
 The receiver chain still converts as before. ``signoff sim
 signoff/texwur.toml rx -j 1 --samples 0 --corner tt --at flo=868e6`` gave
-22.95 dB of gain, a sideband of 49.3 dB and 14.64 mW, against 22.94 dB,
-59.7 dB and 14.36 mW for the first cut in the same run. The pulse widths at
-tt, 900 MHz now vary by about 0.2 % of the period from cycle to cycle
-(0.02 % in the first cut), which may account for the lower sideband. That
-cause was not traced.
+22.98 dB of gain, a sideband of 59.1 dB and 14.71 mW, against 22.94 dB,
+59.7 dB and 14.36 mW from the same command on the first cut. The pulse widths at
+tt, 900 MHz vary by about 0.2 % of the period from cycle to cycle (0.02 %
+in the first cut). That was not traced.
 
-The whole lo deck drew 15.53 mW at tt, 900 MHz against 15.23 mW for the
-first cut (average vdd current over the last 100 cycles, from a copy of the
-deck that also saves i(vdd)). The mixer drivers take 0.2 mW of the rise.
-One lo run at 900 MHz takes 21 CPU-seconds.
+The lo deck drew 15.59 mW at tt, 900 MHz against 15.23 mW for the first
+cut (average vdd current of the whole chain over the last 100 cycles, from
+a copy of the deck that also saves i(vdd)). The mixer drivers' last stage
+takes about 0.2 mW of the rise. One lo run at 900 MHz takes 21 CPU-seconds.
