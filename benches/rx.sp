@@ -1,6 +1,7 @@
 texwur receiver chain: match, gain, rejection, sideband and power
 .include $ROOT/spice/texwur.spice
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/benches/clock.sp
 
 * ENABLED
 ven en 0 {vdd}

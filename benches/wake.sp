@@ -1,6 +1,7 @@
 texwur wake-up from sleep to a settled baseband
 .include $ROOT/spice/texwur.spice
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/benches/clock.sp
 
 * ENABLE AT 100 NS
 * ibias follows en through the 1 Meg source resistance

@@ -1,15 +1,11 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from texwur import measure
-
-LO_SETTLE, LO_CYCLES = 20e-9, 110
-
 
 def environment():
     try:
@@ -23,22 +19,7 @@ def environment():
 
 def stimulus(folder, *names):
     """Values that the run's deck printed to stimulus.txt, in the order asked."""
-    path = folder / "stimulus.txt"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise measure.MeasurementError(f"{path}: {error}") from None
-    values = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if not match:
-            raise measure.MeasurementError(f"{path}: cannot read {line!r}")
-        values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise measure.MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    values = measure.read_printed(folder / "stimulus.txt", names)
     return [values[name] for name in names]
 
 
@@ -131,14 +112,26 @@ def sleep():
 
 
 def lo():
-    folder, vdd, flo = environment()
+    folder, vdd, _ = environment()
+    flo, start, stop = stimulus(folder, "flo", "tstart", "tstop")
     time, waves = measure.read_wrdata(folder / "lo.txt", 8)
-    complete(time, LO_SETTLE + LO_CYCLES / flo)
-    start = time[-1] - 105 / flo
-    bank, bank_cycles = measure.phase_failures(time, waves[:4], flo, vdd, start)
-    mixer, mixer_cycles = measure.phase_failures(time, waves[4:], flo, vdd, start)
+    complete(time, stop)
+    level_time, (bank_source, bank_vth, mixer_p, mixer_p_vth, mixer_n, mixer_n_vth) = \
+        measure.read_wrdata(folder / "lo_levels.txt", 6)
+    complete(level_time, stop)
+
+    # each switch turns on at its source voltage plus its threshold there
+    def average(signal):
+        return mean(level_time, signal, start, level_time[-1])
+    bank_level = average(bank_source) + average(bank_vth)
+    mixer_level = min(average(mixer_p) + average(mixer_p_vth), average(mixer_n) + average(mixer_n_vth))
+
+    bank, bank_cycles = measure.phase_failures(time, waves[:4], flo, vdd, start, turn_on=bank_level)
+    mixer, mixer_cycles = measure.phase_failures(time, waves[4:], flo, vdd, start, turn_on=mixer_level)
     widths = [fall - rise for wave in waves for rise, fall in measure.high_intervals(time, wave, vdd / 2)
               if rise >= start]
+    if not widths:
+        raise measure.MeasurementError("no phase pulses in the judged window")
     report({
         "failures": bank + mixer,
         "bank_failures": bank,
@@ -146,6 +139,13 @@ def lo():
         "cycles": min(bank_cycles, mixer_cycles),
         "width_min_pct": 100 * min(widths) * flo,
         "width_max_pct": 100 * max(widths) * flo,
+        "dead_time_bank_ps": 1e12 * measure.least_dead_time(time, waves[:4], bank_level, start),
+        "dead_time_mixer_ps": 1e12 * measure.least_dead_time(time, waves[4:], mixer_level, start),
+        "dead_time_bank_half_ps": 1e12 * measure.least_dead_time(time, waves[:4], vdd / 2, start),
+        "turn_on_bank_v": bank_level,
+        "turn_on_mixer_v": mixer_level,
+        "bank_source_v": average(bank_source),
+        "mixer_source_v": min(average(mixer_p), average(mixer_n)),
     })
 
 
