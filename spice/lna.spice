@@ -25,8 +25,8 @@ xcbb3b vss bb3 sky130_fd_pr__cap_mim_m3_2 w=141.5 l=141.5
 * COMMON-GATE BRANCH
 * 54 replica fingers, since the replica sits at lower drain voltage
 xm1 lna_p ib_cg x vss sky130_fd_pr__nfet_01v8_lvt w=172.8 l=0.2 nf=54 ad=25.056 as=25.984 pd=188.46 ps=195.44
-* load, a triode switch over three poly units, 720 ohm
-* 720 ohm keeps more of M1's current out of the load and in the mixer
+* load, a triode switch over three poly units, 740 ohm
+* 740 ohm keeps more of M1's current out of the load and in the mixer
 * 100 um: about 120 ohm, still in triode at ss cold
 xpl1 pl1 en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrl10 pl1 lna_p vss sky130_fd_pr__res_high_po w=1.41 l=6.96
@@ -46,7 +46,7 @@ xrx4 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 * 1.6 um replica: twice the current density halves the gate capacitance
 * that C_F puts on x for the same g_m, which keeps S11 at ss
 xm2 lna_n g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=358.4 l=0.2 nf=112 ad=51.968 as=52.896 pd=390.88 ps=397.86
-* load, a triode switch over 21 poly units, 100 ohm
+* load, a triode switch over 21 poly units, 110 ohm
 * a low load sends more of M2's noise current into it than into the mixer
 xpl2 pl2 en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=470 l=0.5 nf=94 ad=68.15 as=69.6 pd=497.26 ps=507.84
 xrl20 pl2 lna_n vss sky130_fd_pr__res_high_po w=1.41 l=6.96
