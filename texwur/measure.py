@@ -317,8 +317,10 @@ def lna_noise_factor(input_density, temperature_c):
     source at T0.
     """
     _finite(input_density=input_density, temperature_c=temperature_c)
+    if temperature_c <= -273.15:
+        raise MeasurementError(f"temperature {temperature_c} C below absolute zero")
     own = source_density(temperature_c + 273.15)
-    if temperature_c <= -273.15 or input_density < own * (1 - 1e-6):
+    if input_density < own * (1 - 1e-6):
         raise MeasurementError("input noise below the source resistor's own")
     return 1 + (input_density - own) / source_density()
 
