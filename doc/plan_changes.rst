@@ -67,3 +67,63 @@ tone, z - r conj(z) with r = B/conj(A), rather than subtracting a fixed
 B e^(-jwt). The noise estimate measures the switching conversion gain
 in a transient with the bank running and with it held off, instead of
 deriving it from the held-on gain with pi/sqrt(2).
+
+Changes in the second cut
+=========================
+
+The review of the first cut, the noise estimate's repair and the drawn LNA
+changed the plan in these places. Each has its note in ``doc/notes``.
+
+LNA sizes
+---------
+
+Referred to T0 on one sideband convention, the first cut's noise estimate
+read 8.76 dB at ff, 868 MHz, against the 9 dB limit. M2's channel noise was
+half of the LNA's output noise, and M1 was already cancelled at the running
+mixer's current split. We therefore bought gain with M2's current rather
+than its width, and lowered the load that M2's noise current sees:
+
+- M2 takes 5.5 mA (2.4 mA before) in 112 fingers at twice the current
+  density, against a replica half a finger wide, and the lna_n load is
+  110 ohm (21 poly units and a 470 um hvt switch).
+- The lna_p load is 740 ohm (three units) and R_X 400 ohm (five units), so
+  more of M1's current enters the mixer and R_X puts less noise on x.
+- C_F is 8 pF (five MIM units) and R_F 3.8 kohm, so 0.95 of v_x reaches M2's
+  gate and R_F C_F stays at 30 ns for the wake.
+- Each buffer's R_B is 4.0 kohm with C_B at 10.7 pF, which keeps the
+  baseband pole near 3.4 MHz.
+
+The active power budget grows from 13.9 mW to about 20 mW at tt, 868 MHz
+(limit 24 mW).
+
+LO path
+-------
+
+The dead time between adjacent phases is judged at each switch's turn-on
+voltage (its source voltage plus its threshold there), which the lo bench
+reads from the run. The gating clocks ckp and ckn now come from a
+cross-coupled NAND pair, so each rises only after the other has fallen and
+clock skew or duty no longer moves one against the other. Each select is
+held back about 47 ps by two small inverters, the mixer drivers' last stage
+is 34/14 um and the middle stages have stronger pull-ups. A project row
+holds the least bank dead time to 18 ps in eight mismatch samples at
+400 MHz, and another keeps the LO path checked at ss, 1.7 V and 85 C.
+
+The drawn LNA
+-------------
+
+The lna is drawn by ``layout/lna.tcl`` and every chain bench simulates its
+extracted netlist. Its MIM capacitors are arrays of units of at most 30 um,
+which the schematic lists one by one, and the bank switches' gates are
+contacted at both ends. The front bench judges the lna alone with its real
+next stage. The blocks that stay schematic carry estimates of their MIM
+bottom plates, since the kit's model has none.
+
+Benches
+-------
+
+The chain decks share one stimulus (supply, clocks, source and loads), and
+each prints the values that its post script reads. The sleep deck instances
+the top level and takes each branch's current from device probes. The
+chain runs with a charge tolerance of 1e-13, ten times ngspice's default,
+which halves the transients' time with the extracted lna.

@@ -135,24 +135,31 @@ def test_lna_noise_factor_rejects_garbled_input(args):
 
 # CONVERSION GAIN RECORDS
 
-def write_run(folder, stop_fraction=1.0, source_scale=1.0, deck=None):
-    tone, gain = 870e6, 11.5
+AMPLITUDE, F_IF = 2e-3, 2e6
+
+
+def write_run(folder, stop_fraction=1.0, source_scale=1.0, values=None):
+    flo, gain = 868e6, 11.5
+    tone = flo + F_IF
     name = "nf_running"
-    text = deck if deck is not None else nf.TRANSIENT.format(
-        common="", amplitude=nf.AMPLITUDE, tone=tone, stop=nf.SETTLE + nf.WINDOW, name=name)
-    (folder / f"{name}.sp").write_text(text)
-    stop = (nf.SETTLE + nf.WINDOW) * stop_fraction
-    time = np.arange(0.0, stop + 1e-15, 20e-12)
-    source = source_scale * nf.AMPLITUDE * np.cos(2 * math.pi * tone * time + 0.3)
-    ip = gain * nf.AMPLITUDE / 2 * np.cos(2 * math.pi * nf.F_IF * time - 1.0)
+    stop = nf.SETTLE + nf.WINDOW
+    if values is None:
+        values = f"flo = {flo:.12e}\nf_if = {F_IF:.12e}\namp = {AMPLITUDE:.12e}\n" \
+                 f"tstop = {stop:.12e}\nwindow = {nf.WINDOW:.12e}\n"
+    (folder / f"{name}_stimulus.txt").write_text(values)
+    time = np.arange(0.0, stop * stop_fraction + 1e-15, 20e-12)
+    source = source_scale * AMPLITUDE * np.cos(2 * math.pi * tone * time + 0.3)
+    ip = gain * AMPLITUDE / 2 * np.cos(2 * math.pi * F_IF * time - 1.0)
     columns = [ip, -ip, source / 2, source / 100]
     np.savetxt(folder / f"{name}.txt", np.column_stack([c for v in columns for c in (time, v)]))
     return name, gain
 
 
-def test_record_gain_reads_the_deck(tmp_path):
+def test_record_gain_reads_the_run(tmp_path):
     name, gain = write_run(tmp_path)
-    assert nf.record_gain(tmp_path, name) == pytest.approx(gain, rel=1e-3)
+    measured, values = nf.record_gain(tmp_path, name)
+    assert measured == pytest.approx(gain, rel=1e-3)
+    assert values["f_if"] == F_IF
 
 
 def test_cut_record_fails(tmp_path):
@@ -167,12 +174,19 @@ def test_record_with_half_the_deck_amplitude_fails(tmp_path):
         nf.record_gain(tmp_path, name)
 
 
-@pytest.mark.parametrize("deck", ["title\n.end\n", "vwant src 0 sin(0 2m 870e6)\ntran 40p 1.3u\n",
-                                  "vwant src 0 sin(0 0.002 870e6)\n"])
-def test_deck_without_plain_settings_fails(tmp_path, deck):
-    name, _ = write_run(tmp_path, deck=deck)
+@pytest.mark.parametrize("values", ["", "flo = 8.68e8\nf_if = 2e6\namp = 2e-3\ntstop = 1.3e-6\n",
+                                    "flo = 8.68e8\nf_if = 2e6\namp = x\ntstop = 1.3e-6\nwindow = 1e-6\n"])
+def test_run_without_its_values_fails(tmp_path, values):
+    name, _ = write_run(tmp_path, values=values)
     with pytest.raises(MeasurementError):
         nf.record_gain(tmp_path, name)
+
+
+def test_transient_deck_shares_the_stimulus():
+    deck = nf.TRANSIENT.format(common=nf.COMMON.format(header="h", netlist="n", top="t", stimulus=nf.STIMULUS,
+                                                       clock=nf.CLOCK, stop=1.3e-6, window=1e-6), name="r")
+    assert f".include {nf.STIMULUS}" in deck and f".include {nf.CLOCK}" in deck
+    assert "print flo f_if amp tstop window > r_stimulus.txt" in deck
 
 
 # NOISE RUN LOGS

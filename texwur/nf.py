@@ -1,5 +1,3 @@
-"""Noise figure estimate of the texwur chain: python3 -m texwur.nf."""
-
 import math
 import os
 import re
@@ -13,8 +11,8 @@ from texwur.benches import complete
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "texwur.spice"
-F_IF = 2e6
-AMPLITUDE = 2e-3
+STIMULUS = ROOT / "benches" / "stimulus.sp"
+CLOCK = ROOT / "benches" / "clock.sp"
 SETTLE = 0.3e-6
 WINDOW = 1e-6
 
@@ -49,31 +47,24 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {top}
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-iref 0 ibias 20u
-rref ibias 0 1meg
-vclkp clkp_src 0 pulse(0 {vdd} 0 62.5p 62.5p {half:.6g} {period:.6g})
-vclkn clkn_src 0 pulse({vdd} 0 0 62.5p 62.5p {half:.6g} {period:.6g})
-rclkp clkp_src clk_p 100
-rclkn clkn_src clk_n 100
-cip bb_ip 0 1p
-cin bb_in 0 1p
-cqp bb_qp 0 1p
-cqn bb_qn 0 1p
-xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
+.include {stimulus}
+.include {clock}
+ven en 0 {{vdd}}
+iref 0 ibias {{ibias_ref}}
+.csparam tstop={stop:.6g}
+.csparam window={window:.6g}
 """
 
 TRANSIENT = """\
 texwur conversion gain for the noise estimate
 {common}
-vwant src 0 sin(0 {amplitude:.6g} {tone:.9g})
-rsrc src port 50
-vport port rf_in 0
+vwant rf_src 0 sin(0 {{amp}} {{flo+f_if}})
 .save v(bb_ip) v(bb_in) v(rf_in) i(vport)
 .control
 set num_threads=1
-tran 40p {stop:.6g}
+set numdgt=12
+print flo f_if amp tstop window > {name}_stimulus.txt
+tran 40p $&tstop
 wrdata {name}.txt v(bb_ip) v(bb_in) v(rf_in) i(vport)
 .endc
 .end
@@ -83,14 +74,13 @@ wrdata {name}.txt v(bb_ip) v(bb_in) v(rf_in) i(vport)
 NOISE = """\
 texwur noise with the bank held off and one mixer phase held on
 {common}
-vwant src 0 dc 0 ac 1
-rsrc src rf_in 50
+vwant rf_src 0 dc 0 ac 1
 .control
 set num_threads=1
 noise v(xdut.lna_p, xdut.lna_n) vwant lin 1 {tone:.9g} {tone:.9g} 1
 echo SECTION lna
 print all
-noise v(bb_ip, bb_in) vwant lin 1 {f_if:.6g} {f_if:.6g} 1
+noise v(bb_ip, bb_in) vwant lin 1 {f_if:.9g} {f_if:.9g} 1
 echo SECTION post
 print all
 .endc
@@ -111,37 +101,23 @@ def run(folder, name, deck):
 
 # CONVERSION GAIN
 
-def transient_settings(deck):
-    """Tone frequency, source amplitude and stop time of a conversion-gain deck."""
-    source = re.search(r"^vwant\s+\S+\s+\S+\s+sin\(\s*0\s+(\S+)\s+([^\s)]+)\s*\)", deck, re.M | re.I)
-    stop = re.search(r"^tran\s+\S+\s+(\S+)\s*$", deck, re.M | re.I)
-    if not source or not stop:
-        raise measure.MeasurementError("the deck has no sine source vwant or no tran line")
-    try:
-        amplitude, tone, stop = float(source.group(1)), float(source.group(2)), float(stop.group(1))
-    except ValueError:
-        raise measure.MeasurementError("the deck's source or stop time is not a plain number") from None
-    if min(amplitude, tone, stop) <= 0:
-        raise measure.MeasurementError("the deck's source or stop time is not positive")
-    return tone, amplitude, stop
-
-
 def record_gain(folder, name):
-    """Amplitude of I at the IF over the source's open-circuit amplitude, from a run's deck and record."""
-    tone, amplitude, stop = transient_settings((folder / f"{name}.sp").read_text())
+    """Amplitude of I at the IF over the source's open-circuit amplitude, from a run's values and record."""
+    values = measure.read_printed(folder / f"{name}_stimulus.txt", ["flo", "f_if", "amp", "tstop", "window"])
+    tone = values["flo"] + values["f_if"]
     time, (ip, in_, port_v, port_i) = measure.read_wrdata(folder / f"{name}.txt", 4)
-    complete(time, stop)
-    start, stop = time[-1] - WINDOW, time[-1]
+    complete(time, values["tstop"])
+    start, stop = time[-1] - values["window"], time[-1]
     source = measure.source_amplitude(time, port_v, port_i, tone, start, stop)
-    if abs(source / amplitude - 1) > 0.01:
+    if abs(source / values["amp"] - 1) > 0.01:
         raise measure.MeasurementError(
-            f"{name}: source amplitude {source:g} V against {amplitude:g} V in the deck")
-    return measure.tone_amplitude(time, ip - in_, F_IF, start, stop) / source
+            f"{name}: source amplitude {source:g} V against {values['amp']:g} V in the deck")
+    gain = measure.tone_amplitude(time, ip - in_, values["f_if"], start, stop) / source
+    return gain, values
 
 
-def conversion_gain(folder, name, common, tone):
-    run(folder, name, TRANSIENT.format(common=common, amplitude=AMPLITUDE, tone=tone,
-                                       stop=SETTLE + WINDOW, name=name))
+def conversion_gain(folder, name, common):
+    run(folder, name, TRANSIENT.format(common=common, name=name))
     return record_gain(folder, name)
 
 
@@ -348,25 +324,26 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
         corner_temperature = float(os.environ["SIGNOFF_TEMP"])
         flo = float(os.environ["SIGNOFF_FLO"])
     except (KeyError, ValueError) as error:
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
     text = TOP.read_text()
-    tone = flo + F_IF
-    period = 0.5 / flo
 
     def common(name, **variant):
         top = folder / f"{name}_top.spice"
         top.write_text(top_variant(text, **variant))
-        return COMMON.format(header=header, netlist=netlist, top=top.name, vdd=vdd,
-                             half=period / 2 - 62.5e-12, period=period)
+        return COMMON.format(header=header, netlist=netlist, top=top.name, stimulus=STIMULUS, clock=CLOCK,
+                             stop=SETTLE + WINDOW, window=WINDOW)
 
-    running = conversion_gain(folder, "nf_running", common("nf_running"), tone)
-    held_off = conversion_gain(folder, "nf_bank_off", common("nf_bank_off", bank_off=True), tone)
+    running, values = conversion_gain(folder, "nf_running", common("nf_running"))
+    held_off, _ = conversion_gain(folder, "nf_bank_off", common("nf_bank_off", bank_off=True))
+    if abs(values["flo"] / flo - 1) > 1e-9:
+        raise measure.MeasurementError(f"the deck ran at {values['flo']:g} Hz, the corner asks {flo:g} Hz")
+    f_if = values["f_if"]
+    tone = flo + f_if
     log = run(folder, "nf_noise", NOISE.format(common=common("nf_noise", bank_off=True, mixer_held=True),
-                                               tone=tone, f_if=F_IF))
+                                               tone=tone, f_if=f_if))
     temperature = run_temperature(log)
     if abs(temperature - corner_temperature) > 0.01:
         raise measure.MeasurementError(f"noise run at {temperature} C, corner at {corner_temperature} C")
@@ -382,7 +359,7 @@ def main():
             f"the source resistor gives {shares['source']:.4g} of the output noise, 4kTR_S gives {expected:.4g}")
     f_lna = measure.lna_noise_factor(input_density ** 2, temperature)
 
-    post = post_density(parts["post"], F_IF)
+    post = post_density(parts["post"], f_if)
     figures = measure.noise_figure(f_lna, running / held_off, post, running)
     figures["post_density_nv"] = math.sqrt(post) * 1e9
     figures.update({f"lna_share_{name}_pct": 100 * value for name, value in shares.items()})
