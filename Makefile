@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RESULTS := signoff/texwur.toml:build/signoff/texwur/spec/values.csv
+RESULTS := signoff/texwur.toml:build/signoff/texwur/spec/values.csv signoff/lna.toml:build/signoff/lna/spec/values.csv
 
-.PHONY: setup layout rx test pytest signoff pending readme mutants
+.PHONY: setup layout rx test pytest signoff pending readme mutants crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,10 @@ pending:
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: layout
+	$(MAKE) -f crossings/Makefile crossings-lo crossings-chain
 
 # README results table, from the values of the last signoff run
 readme:

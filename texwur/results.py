@@ -17,8 +17,9 @@ def rows_of(configurations):
         data = tomllib.loads(Path(path).read_text())
         for row in data.get("spec", []):
             rows[row["name"]] = row
-        if "include" in data:
-            rows.update(rows_of([ROOT / data["include"]]))
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            rows.update(rows_of([ROOT / name]))
     return rows
 
 
