@@ -11,6 +11,10 @@ single devices (C1 to C3). The first transistor cut was then reviewed as
 built: the reviewer ran CI on a clean clone, read every netlist, deck and
 post script, re-measured the records with a separate script, and tried
 small breaks of the measurement code against the tests (R3.1 to R3.10).
+The changes of the second cut, listed in the notes on plan changes, were
+reviewed by one fresh reviewer who got only the specification, the plan
+and those changes, and who worked cases by hand with single-device ngspice
+checks (R4.1 to R4.5).
 The table keeps each fault, what was changed, and the test or run that
 covers it. Tests are in ``tests/``; runs are benches of
 ``signoff/texwur.toml`` unless named otherwise.
@@ -232,4 +236,56 @@ covers it. Tests are in ``tests/``; runs are benches of
      - ``make rx`` runs ``--samples 0`` at 433 and 868 MHz and prints the
        row figures as a short table.
      - ``make rx`` from an empty HOME, timed in the simulation note.
+   * - R4.1
+     - As the changes first described it, a cross-coupled NAND pair's
+       outputs overlap high for one NAND delay, so phases gated by them
+       would overlap, and each rising edge would still follow its own clock
+       input.
+     - medium
+     - None needed in the circuit. The NAND outputs reach phgen through
+       inverters (ckp and ckn are the complements of the pair's outputs),
+       so the gating clocks never overlap high and each rises only after
+       the other has fallen. The description now says so.
+     - lo at every corner prints the least dead time at each switch's
+       turn-on voltage; the lo_clock crossings with clk_n 10 ps late and
+       early, and at 48 and 52 % duty, in the LO crossings note.
+   * - R4.2
+     - M2's gate starts from 0 V at wake and charges through R_F and a
+       half-finger replica that carries about 25 uA, so the gate coupling's
+       wake line is 210 to 300 ns rather than 85 ns, and the margin to
+       1 us falls to 150 to 250 ns.
+     - medium
+     - None yet. The wake bench gave 325 ns at 433 MHz and 349 ns at
+       868 MHz at ss on the schematic (noise note), well inside 1 us.
+     - wake at tt, ss and ff, 433 and 868 MHz, in every CI run.
+   * - R4.3
+     - The CPU budget of 4 minutes for an rx run was not recomputed for the
+       extracted lna, and the first cut's own figures already exceeded it.
+     - low
+     - One rx run with the extracted lna took 9.6 CPU-minutes at tt with
+       ngspice's default charge tolerance and 5.1 with chgtol=1e-13, which
+       the chain now uses. The simulation note records the times of CI.
+     - The simulation note, from the CI run of this cut.
+   * - R4.4
+     - Summing device probes misses most of the sleep current: an off
+       10 um hvt PMOS at ff, 85 C, 1.9 V shows 0.011 pA in its drain-current
+       probe while the supply gives 5.9 pA, mostly drain junction leakage
+       and GIDL.
+     - low
+     - The row's figure idd_na is the supply source's current. The probes
+       give only the per-branch shares, each as its drain current with GIDL
+       and the drain junction, and the lna's share is what they leave of
+       the total.
+     - sleep at every corner at 85 C, 1.9 V; the header_gate fault raises
+       idd_na to about 1 mA.
+   * - R4.5
+     - The dead-time mismatch row could fail by construction if the nominal
+       dead time were still near its 18 ps limit, and it samples only
+       400 MHz.
+     - low
+     - The nominal least bank dead time at tt, 400 MHz is near 30 ps, and
+       eight samples gave 25.4 to 33.3 ps (sigma 2.9 ps). 400 MHz is where
+       the dead time at the turn-on voltage is least, since the interlock
+       delay is fixed and the slower edges at 400 MHz do not lengthen it.
+     - lo_dead_time_mismatch, eight samples, in every CI run.
 

@@ -101,9 +101,11 @@ LO path
 
 The dead time between adjacent phases is judged at each switch's turn-on
 voltage (its source voltage plus its threshold there), which the lo bench
-reads from the run. The gating clocks ckp and ckn now come from a
-cross-coupled NAND pair, so each rises only after the other has fallen and
-clock skew or duty no longer moves one against the other. Each select is
+reads from the run. The gating clocks ckp and ckn are now the inverted
+outputs of a cross-coupled NAND pair. A NAND pair's outputs never overlap
+low, so the inverted clocks never overlap high: each rises only after the
+other has fallen, and clock skew or duty no longer moves one against the
+other. Each select is
 held back about 47 ps by two small inverters, the mixer drivers' last stage
 is 34/14 um and the middle stages have stronger pull-ups. A project row
 holds the least bank dead time to 18 ps in eight mismatch samples at
