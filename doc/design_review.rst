@@ -284,8 +284,8 @@ covers it. Tests are in ``tests/``; runs are benches of
        400 MHz.
      - low
      - The nominal least bank dead time at tt, 400 MHz is near 30 ps, and
-       eight samples gave 25.4 to 33.3 ps (sigma 2.9 ps). 400 MHz is where
-       the dead time at the turn-on voltage is least, since the interlock
-       delay is fixed and the slower edges at 400 MHz do not lengthen it.
+       eight samples gave 25.4 to 33.3 ps (sigma 2.9 ps). The row samples
+       400 MHz because the lo runs at tt gave the least dead time there
+       (about 30 ps, against 40 ps at 900 MHz).
      - lo_dead_time_mismatch, eight samples, in every CI run.
 
