@@ -283,9 +283,10 @@ covers it. Tests are in ``tests/``; runs are benches of
        dead time were still near its 18 ps limit, and it samples only
        400 MHz.
      - low
-     - The nominal least bank dead time at tt, 400 MHz is near 30 ps, and
+     - The nominal least bank dead time at tt, 400 MHz is 33.5 ps, and
        eight samples gave 25.4 to 33.3 ps (sigma 2.9 ps). The row samples
        400 MHz because the lo runs at tt gave the least dead time there
-       (about 30 ps, against 40 ps at 900 MHz).
+       (33.5 ps against 34.6 ps at 900 MHz, in the LO dead-time note).
+       The thinnest corner is ff (18.5 ps), which the row does not sample.
      - lo_dead_time_mismatch, eight samples, in every CI run.
 
