@@ -163,8 +163,8 @@ def noise_point(text, frequency=None):
     if not all(math.isfinite(v) for v in sources.values()) or not math.isfinite(total):
         raise measure.MeasurementError("noise contributions not finite")
     # the elementary sources are the names that no other name extends
-    leaves = {n: v for n, v in sources.items()
-              if not any(o != n and o.startswith((n + ".", n + "_")) for o in sources)}
+    extended = {name[:k] for name in sources for k, char in enumerate(name) if char in "._"}
+    leaves = {n: v for n, v in sources.items() if n not in extended}
     every = sum(v ** 2 for v in leaves.values())
     if abs(every - total ** 2) > 0.01 * total ** 2:
         raise measure.MeasurementError("noise contributions do not add up to the total")
