@@ -173,6 +173,23 @@ covers it. Tests are in ``tests/``; runs are benches of
        and the known +/-20 MHz gains. The rx record at tt, 868 MHz,
        re-measured by an FFT of a resampled window, gave 22.94 dB against
        the post's 22.94 dB.
+   * - R3.2
+     - The noise estimate was low and, corrected, near its limit: the
+       switching gain read 2x high made the mixer and buffer term 4x too
+       small, the noise factor was referred to the source at the corner's
+       temperature instead of T0 = 290 K, and the LNA and mixer terms used
+       different sideband conventions. Corrected, the first cut read
+       8.76 dB at ff, 868 MHz.
+     - high
+     - One convention for every term (single-sideband on I + jQ, T0 = 290 K,
+       the true switching gain, the folding factor a stated parameter). The
+       LNA was redesigned against its noise by device group: M2 at twice the
+       current density with a 110 ohm load, C_F 8 pF, a 740 ohm CG load,
+       R_X 400 ohm and R_B 4 kohm (noise note).
+     - ``tests/test_nf.py`` checks the estimate against an ideal quadrature
+       multiplier chain of white noise whose answer is in closed form. nf at
+       every corner: 7.80 dB at ff, 868 MHz with the extracted lna (nf run
+       of this cut, against 7.49 dB on the schematic).
    * - R3.3
      - The wake fit took the last 0.5 us as settled and only checked that it
        stayed within 1 dB of its own fit, so a rise with a 520 ns time
@@ -220,6 +237,33 @@ covers it. Tests are in ``tests/``; runs are benches of
        edge, each guard removed) and every one makes a test fail. The LO
        checks are covered in ``tests/test_lo.py`` and the noise guards in
        ``tests/test_nf.py``.
+   * - R3.7
+     - The dead time was about 18 ps at tt from one weak pull-down, overlap
+       was judged at vdd/2 where a bank switch with its source near 0.36 V
+       turns on near 1.0 V, and clock skew between clk_p and clk_n ate the
+       dead time picosecond for picosecond.
+     - high
+     - Overlap and dead time are judged at each switch's turn-on voltage,
+       read from the run. The gating clocks come from an interlocked NAND
+       pair through inverters, the selects are held back about 47 ps, and
+       the drivers' middle stages are stronger (LO dead-time note).
+     - ``tests/test_lo.py``; lo at every corner prints the least dead time
+       (18.5 ps at ff, the thinnest, on the schematic); the project rows
+       lo_dead_time_mismatch and lo_logic_slow_hot; the lo_clock crossings
+       with 10 ps of skew either way and 48/52 % duty.
+   * - R3.8
+     - The schematic lacked loads that layout adds: the MIM bottom plates
+       (about 140 fF on rf_in, 80 fF on each mixer coupling node), node x's
+       wiring, and the bank switches' gate resistance with their fingers
+       contacted at one end.
+     - medium
+     - The lna is drawn and extracted in every chain bench, with the bank
+       gates contacted at both finger ends. The mixer and buffers carry
+       estimates of their MIM bottom plates (77 fF on sw_p and sw_n, 76 fF
+       on each buffer's load node).
+     - rx at ss, 868 MHz with the extracted lna reads S11 -8.12 dB, against
+       -9.95 dB for the same design on the schematic (front bench, layout
+       note). This is the row with the least margin.
    * - R3.9
      - Documents disagreed with the decks and netlists, some figures in the
        notes named no run, and the README's table was typed by hand.
