@@ -126,5 +126,7 @@ ff      868       7.49   3.77   -10.8   25.2     15.6          22.1
 The power row is judged at tt alone (19.8 mW at 868 MHz, 14.4 mW for the
 first cut). The wake bench at ss gave 325 ns at 433 MHz and 349 ns at 868 MHz
 (274 ns for the first cut), and the sleep bench at ff, 85 C, 1.9 V gave
-0.36 nA. The mismatch run of the sideband row, the lo bench and the
-crossings were not rerun for this design.
+0.36 nA. The sideband over its image was 46.9 dB at ss, 400 MHz and
+67.5 dB at ff, 900 MHz, and at least 34.9 dB over the eight mismatch samples
+at tt, 868 MHz (``--samples 8``, sample 6). The lo bench and the crossings
+were not rerun for this design.
