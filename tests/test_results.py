@@ -44,3 +44,16 @@ def test_empty_or_garbled_values_fail(tmp_path, lines):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(MeasurementError):
         results.read_values([tmp_path / "none.csv"])
+
+
+def test_a_run_with_a_drawn_cell_names_it(tmp_path):
+    path = write_values(tmp_path / "v.csv", ["gain,tt,21,dB,schematic"])
+    text = results.table({"texwur:gain": ROWS["gain"]}, [dict(r, row="texwur:" + r["row"])
+                                                         for r in results.read_values([path])],
+                         drawn={"texwur": ["lna"]})
+    assert "| schematic, extracted lna |" in text
+
+
+def test_drawn_cells_of_the_configuration():
+    assert results.drawn_cells(results.ROOT / "signoff" / "texwur.toml") == ["lna"]
+    assert results.source_text("layout", []) == "extracted layout"

@@ -15,12 +15,25 @@ def rows_of(configurations):
     rows = {}
     for path in configurations:
         data = tomllib.loads(Path(path).read_text())
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
         included = data.get("include", [])
         for name in [included] if isinstance(included, str) else included:
             rows.update(rows_of([ROOT / name]))
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
     return rows
+
+
+def drawn_cells(configuration):
+    """Cells that a configuration simulates from their extracted layout."""
+    data = tomllib.loads(Path(configuration).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def source_text(netlist, drawn):
+    # signoff calls a figure schematic while any block of the run is one
+    if netlist == "schematic" and drawn:
+        return f"schematic, extracted {', '.join(drawn)}"
+    return {"layout": "extracted layout"}.get(netlist, netlist)
 
 
 def read_values(paths):
@@ -58,7 +71,7 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
 
 
-def table(rows, values, every_row=True):
+def table(rows, values, every_row=True, drawn=None):
     lines = ["| Row | Limit | Worst | Where | Range | From |", "|---|---|---|---|---|---|"]
     for name, row in rows.items():
         records = [r for r in values if r["row"] == name]
@@ -73,8 +86,9 @@ def table(rows, values, every_row=True):
         high = max(r["value"] for r in records)
         unit = row.get("unit", "")
         spread = f"{low:.4g} to {high:.4g}" if len(records) > 1 else ""
+        source = source_text(pick["netlist"], (drawn or {}).get(name.partition(":")[0], []))
         lines.append(f"| {label} | {limit_text(row)} | {pick['value']:.4g} {unit} | {pick['where']} | {spread} | "
-                     f"{pick['netlist']} |")
+                     f"{source} |")
     return "\n".join(lines)
 
 
@@ -82,7 +96,7 @@ def main(argv):
     if len(argv) < 3 or argv[1] not in ("table", "readme"):
         print("usage: python3 -m texwur.results {table,readme} CONFIG:VALUES.csv ...", file=sys.stderr)
         return 2
-    rows, values = {}, []
+    rows, values, drawn = {}, [], {}
     for pair in argv[2:]:
         config, _, path = pair.partition(":")
         if not path:
@@ -95,9 +109,10 @@ def main(argv):
             print(f"results: {path} has rows that {config} lacks: {', '.join(sorted(unknown))}", file=sys.stderr)
             return 1
         prefix = Path(config).stem + ":"
+        drawn[Path(config).stem] = drawn_cells(config)
         rows.update({prefix + n: r for n, r in config_rows.items()})
         values += [dict(r, row=prefix + r["row"]) for r in found]
-    text = table(rows, values, every_row=argv[1] == "readme")
+    text = table(rows, values, every_row=argv[1] == "readme", drawn=drawn)
     if argv[1] == "table":
         print(text)
         return 0
