@@ -1,30 +1,48 @@
 Simulation time
 ===============
 
-The budget is 4 CPU-minutes for one rx run at 868 MHz at tt, and about 23
-minutes for CI on 8 cores. Both fit with the decks as committed.
+The specification aims CI at 30 minutes. With the lna simulated from its
+extracted netlist, CI now takes about twice that, and the aim is on the
+pending list.
+
+- Magic extracts every finger of the lna's transistors as a device of its
+  own, so the lna goes from about 50 devices on the schematic to about 280
+  MOS devices and 221 MIM units, with 100 wiring capacitors.
+- One rx run at tt, 868 MHz took 9.6 CPU-minutes with the extracted lna and
+  ngspice's default charge tolerance, against 2.9 on the schematic.
+- With ``chgtol=1e-13`` the same run took 5.1 CPU-minutes. Its figures moved
+  by 0.06 dB (S11), 0.01 dB (gain) and 0.02 dB (rejection), so the chain
+  configuration sets that option.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - CPU time
+     - Time
      - Notes
-   * - rx, tt, 868 MHz, 2.2 us deck
-     - about 10 min
-     - ``signoff sim`` with eight other runs on the machine; the deck of the
-       plan, replaced
-   * - rx, tt, 868 MHz, 1.5 us deck
-     - 4.5 min
-     - ``signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=868e6``
-   * - rx, tt, 868 MHz, 1.3 us deck
-     - 3.1 min
-     - the same command, on the deck as committed
+   * - rx, tt, 868 MHz, schematic
+     - 2.9 CPU-min
+     - ``signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=868e6``, first cut
+   * - ``make setup rx``, schematic
+     - 2.7 min, 4.8 CPU-min
+     - from an empty HOME, first cut with the two-run target
+   * - rx, tt, 868 MHz, extracted lna
+     - 9.6 CPU-min
+     - default charge tolerance
+   * - rx, tt, 868 MHz, extracted lna
+     - 5.1 CPU-min
+     - ``chgtol=1e-13``, the same deck run by hand from the signoff run folder
+   * - rx, ss, 868 MHz, extracted lna
+     - 6.4 CPU-min
+     - ``chgtol=1e-13``, redesigned LNA
+   * - lo, one run
+     - about 0.4 CPU-min
+     - schematic
    * - whole CI run (``.ci/run``)
-     - 107 min (14.8 min on 8 cores)
-     - clean clone, HOME set to a fresh folder; every bench at every corner
+     - 61.3 min, 347 CPU-min
+     - clean clone of a3fa553, HOME set to a new folder, 8 cores; two
+       crossing runs shared the machine for most of it. The chain's spec
+       check took 3212 s of it.
 
-The LO path is most of the cost. Alone with its twelve switch loads it took
-300 CPU-seconds for 2.2 us at 868 MHz, and ``.options chgtol=1e-13`` cut
-that to 216 s while moving the pulse widths by about 0.2 % of the period.
-That option is not used yet.
+The rx runs (20 a CI run with the mismatch samples) and the nf runs (six,
+each two chain transients and a .noise) are most of the cost.
