@@ -6,8 +6,9 @@ extracted netlist, CI now takes about twice that, and the aim is on the
 pending list.
 
 - Magic extracts every finger of the lna's transistors as a device of its
-  own, so the lna goes from about 50 devices on the schematic to about 280
-  MOS devices and 221 MIM units, with 100 wiring capacitors.
+  own, so the lna's 12 MOS instances of the schematic become 316 MOS
+  devices, beside 222 MIM units, 40 poly resistors and 104 wiring
+  capacitors.
 - One rx run at tt, 868 MHz took 9.6 CPU-minutes with the extracted lna and
   ngspice's default charge tolerance, against 2.9 on the schematic.
 - With ``chgtol=1e-13`` the same run took 5.1 CPU-minutes. Its figures moved
