@@ -17,7 +17,7 @@ crossings-lo:
 	  out=$(CROSSINGS_OUT)/lo_$${corner}_$$flo.txt; \
 	  signoff sim $(CROSSINGS_CONFIG) lo -j 1 --samples 0 --corner $$corner --at flo=$$flo \
 	    --out $(CROSSINGS_OUT)/runs/lo_$${corner}_$$flo > $$out 2>&1 || status=1; \
-	  grep -q "dead_time_bank_ps=" $$out && ! grep -q "not met\|not measured" $$out || status=1; \
+	  grep -q "dead_time_bank_ps=" $$out && ! grep -q "missed\|not met\|not measured" $$out || status=1; \
 	  grep "flo=" $$out | head -1; \
 	done; done; \
 	for corner in $(CROSSINGS_CLOCK); do for flo in $(CROSSINGS_FLO); do \
@@ -38,12 +38,12 @@ crossings-chain:
 	  out=$(CROSSINGS_OUT)/rx_$${corner}_868e6.txt; \
 	  signoff sim $(CROSSINGS_CONFIG) rx -j 1 --samples 0 --corner $$corner --at flo=868e6 \
 	    --out $(CROSSINGS_OUT)/runs/rx_$$corner > $$out 2>&1 || status=1; \
-	  grep -q "gain_db=" $$out && ! grep -q "not met\|not measured" $$out || status=1; \
-	  grep "flo=" $$out | head -1; \
+	  grep -q "gain_db=" $$out && ! grep -q "missed\|not met\|not measured" $$out || status=1; \
+	  grep "^rx " $$out; \
 	  out=$(CROSSINGS_OUT)/front_$$corner.txt; \
 	  signoff sim crossings/lna.toml front -j 1 --corner $$corner \
 	    --out $(CROSSINGS_OUT)/runs/front_$$corner > $$out 2>&1 || status=1; \
-	  grep -q "s11_db=" $$out && ! grep -q "not met\|not measured" $$out || status=1; \
-	  grep "flo=" $$out; \
+	  grep -q "s11_db=" $$out && ! grep -q "missed\|not met\|not measured" $$out || status=1; \
+	  grep "^front " $$out; \
 	done; \
 	exit $$status
