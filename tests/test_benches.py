@@ -107,7 +107,7 @@ def wake_record(folder, tau, stop=1.7e-6, enable=0.1e-6):
     en = np.where(time > enable, 1.8, 0.0)
     write_wrdata(folder / "wake.txt", time, [np.real(z), np.zeros_like(time), np.imag(z),
                                              np.zeros_like(time), en])
-    write_stimulus(folder, flo=F_LO, f_if=F_IF, amp=AMPLITUDE, tstop=stop)
+    write_stimulus(folder, flo=F_LO, f_if=F_IF, amp=AMPLITUDE, tstop=stop, window=WINDOW)
 
 
 def test_wake_post_reads_a_known_rise(tmp_path, monkeypatch, capsys):

@@ -13,8 +13,7 @@ def environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
-    flo = os.environ.get("SIGNOFF_FLO")
-    return folder, vdd, float(flo) if flo else None
+    return folder, vdd
 
 
 def stimulus(folder, *names):
@@ -43,7 +42,7 @@ def report(figures):
 # BENCHES
 
 def rx():
-    folder, vdd, _ = environment()
+    folder, vdd = environment()
     flo, f_if, f_reject, amplitude, ibias_ref, tstop, window = stimulus(
         folder, "flo", "f_if", "f_reject", "amp", "ibias_ref", "tstop", "window")
     time, (ip, in_, qp, qn) = measure.read_wrdata(folder / "rx_baseband.txt", 4)
@@ -81,15 +80,15 @@ def rx():
 
 
 def wake():
-    folder, vdd, _ = environment()
-    f_if, amplitude, tstop = stimulus(folder, "f_if", "amp", "tstop")
+    folder, vdd = environment()
+    f_if, amplitude, tstop, window = stimulus(folder, "f_if", "amp", "tstop", "window")
     time, (ip, in_, qp, qn, enable) = measure.read_wrdata(folder / "wake.txt", 5)
     complete(time, tstop)
     enable_time = measure.crossing_time(time, enable, vdd / 2)
     i_diff, q_diff = ip - in_, qp - qn
     report({
         "wake_ns": measure.wake_time(time, i_diff, q_diff, f_if, enable_time) * 1e9,
-        "sideband_db": measure.sideband_db(time, i_diff, q_diff, f_if, time[-1] - 1e-6, time[-1],
+        "sideband_db": measure.sideband_db(time, i_diff, q_diff, f_if, time[-1] - window, time[-1],
                                            floor=amplitude),
     })
 
@@ -98,7 +97,7 @@ SLEEP_BRANCHES = ["bias", "lo", "cbuf"]
 
 
 def sleep():
-    folder, vdd, _ = environment()
+    folder, vdd = environment()
     (tstop,) = stimulus(folder, "tstop")
     time, (supply, *branches) = measure.read_wrdata(folder / "sleep.txt", 1 + len(SLEEP_BRANCHES))
     complete(time, tstop)
@@ -112,7 +111,7 @@ def sleep():
 
 
 def lo():
-    folder, vdd, _ = environment()
+    folder, vdd = environment()
     flo, start, stop = stimulus(folder, "flo", "tstart", "tstop")
     time, waves = measure.read_wrdata(folder / "lo.txt", 8)
     complete(time, stop)
@@ -150,7 +149,7 @@ def lo():
 
 
 def front():
-    folder, vdd, _ = environment()
+    folder, vdd = environment()
     flo, f_if, probe_volts, tstop, window = stimulus(folder, "flo", "f_if", "probe", "tstop", "window")
     time, (port_v, port_i, probe_i) = measure.read_wrdata(folder / "front.txt", 3)
     complete(time, tstop)

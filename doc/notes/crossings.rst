@@ -77,10 +77,10 @@ line.
      - 14.7
      - -8.37 at 868 MHz
    * - ff_rc_high
-     - RX_FF_RC_HIGH
-     - GAIN_FF_RC_HIGH
-     - REJ_FF_RC_HIGH
-     - FRONT_FF_RC_HIGH
+     - -8.23
+     - 26.5
+     - 18.6
+     - -9.68 / -8.06
 
 S11 at 868 MHz misses the -8 dB limit at ss, 1.7 V and 85 C, in the chain
 and in the lna alone. The port admittance there is 14.9 mS + j14.7 mS: the
@@ -91,7 +91,11 @@ about -9.2 dB. We keep the case as the row s11_slow_hot in both
 configurations, and it stands on the pending list with its figure. No mend
 was tried yet.
 
-Every other row of the rx bench held at every crossing.
+Every other row of the rx bench held at every crossing. S11 at 868 MHz is
+also thin at ff, 1.9 V, 85 C with R and C high: -8.23 dB in the chain and
+-8.06 dB in the lna alone. The ff_rc_high figures were read by the post
+scripts from the runs' folders, since the target was still running the
+extra 85 C case when this note was written.
 
 LO path
 -------
