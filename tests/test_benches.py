@@ -39,7 +39,8 @@ def run_post(bench, folder, monkeypatch, capsys, vdd=1.8):
 
 # RX
 
-def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT, stop=STOP, image_db=None):
+def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT, stop=STOP, image_db=None,
+              offset_i=0.0, offset_q=0.0, common=0.9):
     """A chain of known gains, matched at its port, with an I/Q image."""
     time = np.arange(0, stop + STEP / 2, STEP)
     tones = [(F_LO + F_IF, F_IF, gain_db, 0.3), (F_LO + reject, F_REJECT, upper_db, 1.1),
@@ -53,9 +54,9 @@ def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT,
         z += a * np.exp(2j * math.pi * f_base * time)
     if image_db is not None:
         z += 10 ** (image_db / 20) * np.conj(z)
-    i_diff, q_diff = np.real(z), np.imag(z)
-    write_wrdata(folder / "rx_baseband.txt", time, [0.9 + i_diff / 2, 0.9 - i_diff / 2,
-                                                     0.9 + q_diff / 2, 0.9 - q_diff / 2])
+    i_diff, q_diff = np.real(z) + offset_i, np.imag(z) + offset_q
+    write_wrdata(folder / "rx_baseband.txt", time, [common + i_diff / 2, common - i_diff / 2,
+                                                     common + q_diff / 2, common - q_diff / 2])
     supply = np.full_like(time, -8e-3)
     clock = np.zeros_like(time)
     write_wrdata(folder / "rx_port.txt", time, [port_v, port_i, supply, clock, clock, clock, clock,
@@ -75,6 +76,15 @@ def test_rx_post_reads_a_known_chain(tmp_path, monkeypatch, capsys):
     assert figures["s11_db"] < -40
     assert figures["power_mw"] == pytest.approx(14.4, rel=1e-6)
     assert figures["ibias_power_mw"] == pytest.approx(0.014, rel=1e-6)
+
+
+def test_rx_post_reads_the_baseband_offset_and_common_mode(tmp_path, monkeypatch, capsys):
+    rx_record(tmp_path, offset_i=3e-3, offset_q=-1e-3, common=0.85)
+    figures = run_post(benches.rx, tmp_path, monkeypatch, capsys)
+    assert figures["offset_i_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["offset_q_mv"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["common_mode_v"] == pytest.approx(0.85, abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_rx_post_picks_the_worse_tone_in_either_order(tmp_path, monkeypatch, capsys):

@@ -75,6 +75,9 @@ def rx():
         "clock_power_mw": -(mean(time, clkp_v * clkp_i, start, stop)
                             + mean(time, clkn_v * clkn_i, start, stop)) * 1e3,
         "ibias_power_mw": mean(time, ibias_v, start, stop) * ibias_ref * 1e3,
+        "offset_i_mv": mean(time, i_diff, start, stop) * 1e3,
+        "offset_q_mv": mean(time, q_diff, start, stop) * 1e3,
+        "common_mode_v": mean(time, (ip + in_ + qp + qn) / 4, start, stop),
     }
     report(figures)
 

@@ -116,6 +116,14 @@ def record_gain(folder, name):
     return gain, values
 
 
+def chain_common(folder, name, header, netlist, **variant):
+    """The chain's set-up for a deck of its own, with the top level written beside it."""
+    top = folder / f"{name}_top.spice"
+    top.write_text(top_variant(TOP.read_text(), **variant))
+    return COMMON.format(header=header, netlist=netlist, top=top.name, stimulus=STIMULUS, clock=CLOCK,
+                         stop=SETTLE + WINDOW, window=WINDOW)
+
+
 def conversion_gain(folder, name, common):
     run(folder, name, TRANSIENT.format(common=common, name=name))
     return record_gain(folder, name)
@@ -328,13 +336,9 @@ def main():
         flo = float(os.environ["SIGNOFF_FLO"])
     except (KeyError, ValueError) as error:
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
-    text = TOP.read_text()
 
     def common(name, **variant):
-        top = folder / f"{name}_top.spice"
-        top.write_text(top_variant(text, **variant))
-        return COMMON.format(header=header, netlist=netlist, top=top.name, stimulus=STIMULUS, clock=CLOCK,
-                             stop=SETTLE + WINDOW, window=WINDOW)
+        return chain_common(folder, name, header, netlist, **variant)
 
     running, values = conversion_gain(folder, "nf_running", common("nf_running"))
     held_off, _ = conversion_gain(folder, "nf_bank_off", common("nf_bank_off", bank_off=True))

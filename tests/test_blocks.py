@@ -1,0 +1,192 @@
+import math
+
+import numpy as np
+import pytest
+
+from texwur import blocks, datasheet, nf
+from texwur.measure import MeasurementError
+
+F_LO, F_IF = 868e6, 2e6
+OMEGA_RF, OMEGA_IF = 2 * math.pi * (F_LO + F_IF), 2 * math.pi * F_IF
+
+
+# LNA ADMITTANCE
+
+def known_lna(c_in=40e-12):
+    """Points of the three excitations for an lna of known admittance at (X, p, n)."""
+    y = np.array([[1 / 55 + 1j * OMEGA_RF * 1.4e-12, -2e-4, 1e-5],
+                  [-0.016 - 2e-3j, 1 / 390 + 1j * OMEGA_RF * 0.17e-12, 3e-5],
+                  [0.064 + 5e-3j, 2e-5, 1 / 90 + 1j * OMEGA_RF * 0.38e-12]])
+    voltages = {"a": [0.45 + 0.05j, 1e-6, 2e-6], "b": [0.02 - 0.01j, 1.0, 1e-6], "c": [1e-3 + 2e-3j, 3e-6, 1.0]}
+    points = {}
+    for tag, v in voltages.items():
+        current = y @ np.array(v)
+        points.update({f"{tag}_x": v[0], f"{tag}_p": v[1], f"{tag}_n": v[2], f"{tag}_ix": current[0],
+                       f"{tag}_ip": current[1], f"{tag}_in": current[2]})
+        points[f"{tag}_rf"] = v[0] + current[0] / (1j * OMEGA_RF * c_in)
+    return y, points
+
+
+def test_lna_admittance_is_recovered_from_three_excitations():
+    y, points = known_lna()
+    assert np.allclose(blocks.lna_admittance(points), y, rtol=1e-9, atol=1e-12)
+
+
+def test_lna_parameters_read_a_known_lna():
+    _, points = known_lna()
+    found, _ = blocks.lna_parameters(points, OMEGA_RF)
+    assert found["c_in"] == pytest.approx(40e-12, rel=1e-6)
+    assert found["r_lna"] == pytest.approx(55, rel=1e-6)
+    assert found["c_x"] == pytest.approx(1.4e-12, rel=1e-6)
+    # the common-gate branch drives its load in phase with X, the common-source branch inverted
+    assert found["gm_cg"] == pytest.approx(abs(0.016 + 2e-3j), rel=1e-6)
+    assert found["gm_cs"] == pytest.approx(-abs(0.064 + 5e-3j), rel=1e-6)
+    assert found["r_cg"] == pytest.approx(390, rel=1e-6)
+    assert found["r_cs"] == pytest.approx(90, rel=1e-6)
+    assert found["c_cs"] == pytest.approx(0.38e-12, rel=1e-6)
+
+
+def test_lna_excitations_that_repeat_fail():
+    _, points = known_lna()
+    for key in ("x", "p", "n", "ix", "ip", "in"):
+        points[f"c_{key}"] = points[f"b_{key}"]
+    with pytest.raises(MeasurementError):
+        blocks.lna_admittance(points)
+
+
+def test_signed_real_keeps_the_sign_of_the_real_part():
+    assert blocks.signed_real(3 - 4j) == pytest.approx(5)
+    assert blocks.signed_real(-3 + 4j) == pytest.approx(-5)
+    with pytest.raises(MeasurementError):
+        blocks.signed_real(4j)
+
+
+# BANK SWITCH
+
+def bank_points(r_bank, c_bb):
+    points = {}
+    for label, omega in (("rf", OMEGA_RF), ("if", OMEGA_IF)):
+        y_off = 1 / 52 + 1j * omega * 1.4e-12
+        y_on = y_off + 1 / (r_bank + 1 / (1j * omega * c_bb))
+        points[label] = {"a_x": 0.4 + 0.1j, "a_ix": (0.4 + 0.1j) * y_off, "d_x": 0.2 - 0.05j,
+                         "d_ix": (0.2 - 0.05j) * y_on}
+    return points
+
+
+def test_bank_reads_a_known_switch_and_capacitor():
+    points = bank_points(17.0, 80e-12)
+    found = blocks.bank(points["rf"], points["if"], OMEGA_RF, OMEGA_IF)
+    assert found["r_bank"] == pytest.approx(17.0, rel=1e-6)
+    assert found["c_bb"] == pytest.approx(80e-12, rel=1e-6)
+
+
+def test_bank_with_the_held_phase_swapped_fails():
+    points = bank_points(17.0, 80e-12)
+    for label in points:
+        p = points[label]
+        p["a_x"], p["d_x"], p["a_ix"], p["d_ix"] = p["d_x"], p["a_x"], p["d_ix"], p["a_ix"]
+    with pytest.raises(MeasurementError):
+        blocks.bank(points["rf"], points["if"], OMEGA_RF, OMEGA_IF)
+
+
+# MIXER AND BUFFER
+
+def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, r_buffer=320.0, c_mx=20e-12, k_buffer=0.9,
+                 r_b=3900.0, c_b=10.5e-12):
+    z_couple, z_sw = 1 / (1j * OMEGA_RF * c_couple), 1 / (1j * OMEGA_RF * c_sw)
+    s_i = 1.0 / (z_couple + z_sw)
+    rf = {"s_p": 1.0, "s_sw": s_i * z_sw, "s_i": s_i}
+    i_ip = 1 / (1 / r_buffer + 1j * OMEGA_IF * c_mx)
+    y_out = 1 / r_b + 1j * OMEGA_IF * (c_b + blocks.DETECTOR_LOAD)
+    low = {"i_ip": i_ip, "o_out": 1 / y_out, "i_out": k_buffer * (i_ip / r_buffer) / y_out}
+    dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT}
+    return dc, rf, low
+
+
+def test_mixer_parameters_read_a_known_mixer():
+    found = blocks.mixer_parameters(*mixer_points(), OMEGA_RF, OMEGA_IF)
+    expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "c_mx": 20e-12,
+                "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_mixer_with_a_reversed_switch_drop_fails():
+    dc, rf, low = mixer_points()
+    dc["v(ipm)"], dc["v(xmixm.sw_p)"] = dc["v(xmixm.sw_p)"], dc["v(ipm)"]
+    with pytest.raises(MeasurementError):
+        blocks.mixer_parameters(dc, rf, low, OMEGA_RF, OMEGA_IF)
+
+
+# TWO-TONE INTERMODULATION
+
+def two_tone_record(gm, g2, g3, amplitude=0.03, im3_at_x=0.0):
+    f1, f2 = (F_LO + offset for offset in blocks.TWO_TONE)
+    window = blocks.two_tone_window(F_LO)
+    time = np.arange(0, window * 2, 2e-12)
+    v = amplitude * np.cos(2 * math.pi * f1 * time + 0.4) + 0.9 * amplitude * np.cos(2 * math.pi * f2 * time - 1.0)
+    v += im3_at_x * np.cos(2 * math.pi * (2 * f1 - f2) * time + 0.2)
+    return time, v, gm * v + g2 * v ** 2 + g3 * v ** 3, time[-1] - window, time[-1]
+
+
+@pytest.mark.parametrize("gm, g3", [(0.016, -0.43), (-0.064, 1.17), (0.016, 0.2)])
+def test_intermodulation_reads_a_known_polynomial(gm, g3):
+    time, v, i, start, stop = two_tone_record(gm, -0.1, g3)
+    g2_found, g3_found, level = blocks.intermodulation(time, v, i, F_LO, complex(gm), start, stop)
+    assert g3_found == pytest.approx(g3, rel=0.01)
+    assert g2_found == pytest.approx(-0.1, rel=0.01)
+    assert level == pytest.approx(0.03, rel=1e-3)
+
+
+def test_intermodulation_takes_off_what_x_already_holds():
+    time, v, i, start, stop = two_tone_record(0.016, 0.0, -0.43, im3_at_x=2e-4)
+    _, g3_found, _ = blocks.intermodulation(time, v, i, F_LO, 0.016 + 0j, start, stop)
+    assert g3_found == pytest.approx(-0.43, rel=0.02)
+
+
+def test_intermodulation_with_one_tone_missing_fails():
+    time, v, i, start, stop = two_tone_record(0.016, 0.0, -0.43)
+    f2 = F_LO + blocks.TWO_TONE[1]
+    v = v - 0.9 * 0.03 * np.cos(2 * math.pi * f2 * time - 1.0)
+    with pytest.raises(MeasurementError):
+        blocks.intermodulation(time, v, i, F_LO, 0.016 + 0j, start, stop)
+
+
+@pytest.mark.parametrize("flo", [400e6, 433e6, 868e6, 900e6])
+def test_two_tone_window_holds_whole_cycles(flo):
+    window = blocks.two_tone_window(flo)
+    assert window >= 0.2e-6
+    f1, f2 = (flo + offset for offset in blocks.TWO_TONE)
+    for frequency in (f1, f2, 2 * f1 - f2, f2 - f1):
+        assert frequency * window == pytest.approx(round(frequency * window), abs=1e-6)
+
+
+# DATASHEET TOP-LEVEL VARIANTS
+
+def test_split_supplies_probes_every_block():
+    text = datasheet.split_supplies(nf.TOP.read_text())
+    probes = [line for line in text.splitlines() if line.startswith("vsup_")]
+    assert len(probes) == len(datasheet.BLOCKS)
+    assert "vsup_xlodrv vdd_lo vdd_lo_xlodrv 0" in probes
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    assert "vdd" not in lines["xlna"] and "vdd_xlna" in lines["xlna"]
+    assert "vdd_lo" in lines["xbias"]
+
+
+def test_split_supplies_without_a_block_fails():
+    text = "\n".join(line for line in nf.TOP.read_text().splitlines() if not line.startswith("xphgen"))
+    with pytest.raises(MeasurementError):
+        datasheet.split_supplies(text)
+
+
+def test_supply_network_feeds_every_block_through_the_package():
+    text = datasheet.supply_network(nf.TOP.read_text())
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert instances and all("vdd" not in words for words in instances)
+    assert sum("vdd_core" in words for words in instances) == 6  # bias, lna and four buffers
+    assert "lpackage vdd_package vdd_core 2e-09" in text
+
+
+def test_available_power_of_a_known_source():
+    assert datasheet.available_dbm(0.02) == pytest.approx(-30.0, abs=1e-9)
+    assert datasheet.available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)

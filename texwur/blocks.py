@@ -1,0 +1,267 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from texwur import measure
+from texwur.nf import run
+
+ROOT = Path(__file__).resolve().parent.parent
+STIMULUS = ROOT / "benches" / "stimulus.sp"
+DETECTOR_LOAD = 1e-12  # each baseband output's load in every chain bench
+DRIVE_CURRENT = 10e-6  # dc into a mixer switch for its on-resistance
+TWO_TONE = (52e6, 102e6)  # offsets whose IM3 lands at f_LO + 2 MHz
+TWO_TONE_AMPLITUDE = 60e-3  # per tone at the source, about 30 mV at X
+
+
+def stimulus_parameters():
+    """The .param lines of the chain's stimulus, so the blocks see the same reference current."""
+    lines = [line for line in STIMULUS.read_text().splitlines() if line.lower().startswith(".param")]
+    if not any("ibias_ref" in line for line in lines):
+        raise measure.MeasurementError(f"{STIMULUS} sets no ibias_ref")
+    return "\n".join(lines)
+
+
+# FIXTURES
+
+def bias(tag):
+    return (f"xbias{tag} en ibias{tag} en_h{tag} en_l{tag} vdd_lo{tag} ib_cg{tag} ib_cs{tag} vb_cb{tag} vdd 0 bias\n"
+            f"iref{tag} 0 ibias{tag} {{ibias_ref}}\n"
+            f"rref{tag} ibias{tag} 0 1meg\n")
+
+
+def lna_copy(tag, source=0, drive_p=0, drive_n=0, bank_on=False, tones=""):
+    """The lna with its own bias; a 50 ohm source at rf_in and a probe and driver at each output.
+
+    Each output reaches a 1 uF capacitor through a zero-volt probe, and the
+    capacitor's far end is an ac source, so the output is shorted or driven at
+    RF and keeps its own dc.
+    """
+    phase0 = "vdd" if bank_on else "0"
+    return (bias(tag)
+            + f"vsrc{tag} src{tag} 0 dc 0 ac {source} {tones}\n"
+            f"rsrc{tag} src{tag} port{tag} 50\n"
+            f"vport{tag} port{tag} rf{tag} 0\n"
+            f"xlna{tag} rf{tag} lp{tag} ln{tag} {phase0} 0 0 0 ib_cg{tag} ib_cs{tag} en_l{tag} vdd 0 lna\n"
+            f"vfp{tag} lp{tag} fp{tag} 0\n"
+            f"cfp{tag} fp{tag} dp{tag} 1u\n"
+            f"vdp{tag} dp{tag} 0 dc 0 ac {drive_p}\n"
+            f"vfn{tag} ln{tag} fn{tag} 0\n"
+            f"cfn{tag} fn{tag} dn{tag} 1u\n"
+            f"vdn{tag} dn{tag} 0 dc 0 ac {drive_n}\n")
+
+
+LNA_COPIES = {"a": dict(source=1), "b": dict(drive_p=1), "c": dict(drive_n=1), "d": dict(source=1, bank_on=True)}
+
+
+def lna_vectors(tag):
+    return {f"{tag}_rf": f"v(rf{tag})", f"{tag}_x": f"v(xlna{tag}.x)", f"{tag}_p": f"v(lp{tag})",
+            f"{tag}_n": f"v(ln{tag})", f"{tag}_ix": f"i(vport{tag})", f"{tag}_ip": f"-i(vfp{tag})",
+            f"{tag}_in": f"-i(vfn{tag})"}
+
+
+def mixer_copy(tag, phase0=False, drive=0, inject_i=0, inject_out=0, dc=0.0):
+    """The mixer with its four buffers and their detector loads, and its own bias."""
+    mx0 = "vdd" if phase0 else "0"
+    text = (bias(tag)
+            + f"vlp{tag} lp{tag} 0 dc 1 ac {drive}\n"
+            f"vln{tag} ln{tag} 0 dc 1\n"
+            f"xmix{tag} lp{tag} ln{tag} {mx0} 0 0 0 ip{tag} in{tag} qp{tag} qn{tag} 0 mixer\n")
+    for node in ("ip", "in", "qp", "qn"):
+        text += (f"xcb{node}{tag} {node}{tag} bb{node}{tag} vb_cb{tag} en_l{tag} vdd 0 cbuf\n"
+                 f"cdet{node}{tag} bb{node}{tag} 0 {DETECTOR_LOAD:g}\n")
+    text += f"iinj{tag} 0 ip{tag} dc 0 ac {inject_i}\n"
+    text += f"iout{tag} 0 bbip{tag} dc 0 ac {inject_out}\n"
+    if dc:
+        text += f"idc{tag} 0 xmix{tag}.sw_p dc {dc:g}\n"
+    return text
+
+
+MIXER_COPIES = {"m": dict(phase0=True, dc=DRIVE_CURRENT), "s": dict(drive=1), "i": dict(inject_i=1),
+                "o": dict(inject_out=1)}
+MIXER_VECTORS = {"s_p": "v(lps)", "s_sw": "v(xmixs.sw_p)", "s_i": "-i(vlps)", "i_ip": "v(ipi)",
+                 "i_out": "v(bbipi)", "o_out": "v(bbipo)"}
+
+
+def ac_control(vectors, frequencies):
+    """Control lines: one ac point a frequency, each vector printed as its real and imaginary parts."""
+    lines = [".control", "set num_threads=1", "set numdgt=12", "op",
+             "print v(xmixm.sw_p) v(ipm) > blocks_dc.txt" if "m_dc" in vectors else ""]
+    for label, frequency in frequencies.items():
+        lines.append(f"ac lin 1 {frequency:.9g} {frequency:.9g}")
+        names = []
+        for name, expression in vectors.items():
+            if name == "m_dc":
+                continue
+            lines.append(f"let {name}_re = real({expression})")
+            lines.append(f"let {name}_im = imag({expression})")
+            names += [f"{name}_re", f"{name}_im"]
+        lines.append(f"print {' '.join(names)} > blocks_{label}.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(line for line in lines if line)
+
+
+def ac_deck(header, netlist, flo, f_if):
+    body = "".join(lna_copy(tag, **kw) for tag, kw in LNA_COPIES.items())
+    body += "".join(mixer_copy(tag, **kw) for tag, kw in MIXER_COPIES.items())
+    vectors = {}
+    for tag in LNA_COPIES:
+        vectors.update(lna_vectors(tag))
+    vectors.update(MIXER_VECTORS)
+    vectors["m_dc"] = ""
+    return (f"texwur model parameters from block simulations\n.include {header}\n.include {netlist}\n"
+            f"{stimulus_parameters()}\nvdd vdd 0 {{vdd}}\nven en 0 {{vdd}}\n{body}"
+            + ac_control(vectors, {"rf": flo + f_if, "if": f_if}) + "\n")
+
+
+def two_tone_window(flo, least=0.2e-6):
+    """The shortest window of at least least seconds that holds whole cycles of the tones and their products."""
+    f1, f2 = (round(flo + offset) for offset in TWO_TONE)
+    period = 1 / math.gcd(f1, f2, 2 * f1 - f2, f2 - f1)
+    return math.ceil(least / period - 1e-9) * period
+
+
+def two_tone_deck(header, netlist, flo, settle, window):
+    f1, f2 = (flo + offset for offset in TWO_TONE)
+    tones = (f"sin(0 {TWO_TONE_AMPLITUDE:g} {f1:.9g})", f"sin(0 {TWO_TONE_AMPLITUDE:g} {f2:.9g})")
+    body = lna_copy("t", tones=tones[0]).replace("rsrct srct portt 50", "vsrc2t src2t srct 0 " + tones[1]
+                                                 + "\nrsrct src2t portt 50")
+    return (f"texwur lna two-tone intermodulation at an out-of-band offset\n.include {header}\n.include {netlist}\n"
+            f"{stimulus_parameters()}\nvdd vdd 0 {{vdd}}\nven en 0 {{vdd}}\n{body}"
+            ".save v(xlnat.x) i(vfpt) i(vfnt)\n"
+            ".control\nset num_threads=1\nset numdgt=12\n"
+            f"tran 20p {settle + window:.9g}\n"
+            "wrdata blocks_two_tone.txt v(xlnat.x) i(vfpt) i(vfnt)\n.endc\n.end\n")
+
+
+# PARAMETERS
+
+def read_complex(path, names):
+    values = measure.read_printed(path, [f"{n}_{part}" for n in names for part in ("re", "im")])
+    return {n: complex(values[f"{n}_re"], values[f"{n}_im"]) for n in names}
+
+
+def lna_admittance(points):
+    """The lna's 3 x 3 admittance at (X, lna_p, lna_n) from the source, p and n excitations.
+
+    Currents are those flowing into the lna at each port. The current into X
+    is the port current, which C_in carries whole.
+    """
+    voltages = np.array([[points[f"{t}_{node}"] for t in "abc"] for node in ("x", "p", "n")])
+    currents = np.array([[points[f"{t}_{port}"] for t in "abc"] for port in ("ix", "ip", "in")])
+    if abs(np.linalg.det(voltages)) < 1e-12 * np.max(np.abs(voltages)) ** 3:
+        raise measure.MeasurementError("the three lna excitations are not independent")
+    return currents @ np.linalg.inv(voltages)
+
+
+def signed_real(value):
+    """A real coefficient with the magnitude of a complex one and the sign of its real part."""
+    if value.real == 0:
+        raise measure.MeasurementError("a coefficient has no real part to give its sign")
+    return math.copysign(abs(value), value.real)
+
+
+def bank(points_rf, points_if, omega_rf, omega_if):
+    """R_SW and C_BB of one bank switch from X's admittance with phase 0 held on and with the bank off."""
+    z_rf = 1 / (points_rf["d_ix"] / points_rf["d_x"] - points_rf["a_ix"] / points_rf["a_x"])
+    z_if = 1 / (points_if["d_ix"] / points_if["d_x"] - points_if["a_ix"] / points_if["a_x"])
+    r_bank, reactance = z_rf.real, z_if.imag
+    if r_bank <= 0 or reactance >= 0:
+        raise measure.MeasurementError(f"bank switch reads {z_rf:.4g} ohm at RF and {z_if:.4g} ohm at the IF")
+    return {"r_bank": r_bank, "c_bb": -1 / (omega_if * reactance)}
+
+
+def lna_parameters(points, omega):
+    y = lna_admittance(points)
+    c_in = (points["a_ix"] / (points["a_rf"] - points["a_x"])).imag / omega
+    found = {
+        "c_in": c_in,
+        "r_lna": 1 / y[0, 0].real,
+        "c_x": y[0, 0].imag / omega,
+        # an output's current into its load is the negative of the current into the lna
+        "gm_cg": signed_real(-y[1, 0]),
+        "r_cg": 1 / y[1, 1].real,
+        "c_cg": y[1, 1].imag / omega,
+        "gm_cs": signed_real(-y[2, 0]),
+        "r_cs": 1 / y[2, 2].real,
+        "c_cs": y[2, 2].imag / omega,
+    }
+    for name in ("c_in", "r_lna", "r_cg", "r_cs"):
+        if not found[name] > 0:
+            raise measure.MeasurementError(f"{name} reads {found[name]:.4g}")
+    return found, y
+
+
+def intermodulation(time, v_x, i_out, flo, gm, start, stop):
+    """g2 and g3 of one branch from a two-tone record at X and the branch's output current.
+
+    For v = Re(X1 e^jw1t) + Re(X2 e^jw2t) through i = gm v + g2 v^2 + g3 v^3,
+    with half-amplitude bins a and b, the bin at f2 - f1 is 2 g2 b a* and the
+    bin at 2 f1 - f2 is 3 g3 a^2 b*. What X already holds at those
+    frequencies passes through gm and is taken off first. gm is the complex
+    transadmittance at f_LO + 2 MHz, where the IM3 product falls, and the
+    coefficients come back real, with the sign that they have against gm.
+    """
+    f1, f2 = (flo + offset for offset in TWO_TONE)
+    a = measure.complex_bin(time, v_x, f1, start, stop)
+    b = measure.complex_bin(time, v_x, f2, start, stop)
+    if min(abs(a), abs(b)) < 0.5 * max(abs(a), abs(b)):
+        raise measure.MeasurementError("the two tones at X differ by more than 6 dB")
+    f3, f_2 = 2 * f1 - f2, f2 - f1
+    third = measure.complex_bin(time, i_out, f3, start, stop) - gm * measure.complex_bin(time, v_x, f3, start, stop)
+    second = measure.complex_bin(time, i_out, f_2, start, stop) - gm * measure.complex_bin(time, v_x, f_2, start, stop)
+    g3 = third / (3 * a * a * b.conjugate())
+    g2 = second / (2 * b * a.conjugate())
+    sign = math.copysign(1.0, gm.real)
+    return (math.copysign(abs(g2), (g2 / gm).real * sign), math.copysign(abs(g3), (g3 / gm).real * sign),
+            2 * abs(a))
+
+
+def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
+    r_mixer = (dc["v(xmixm.sw_p)"] - dc["v(ipm)"]) / DRIVE_CURRENT
+    c_couple = (points_rf["s_i"] / (points_rf["s_p"] - points_rf["s_sw"])).imag / omega_rf
+    c_sw = (points_rf["s_i"] / points_rf["s_sw"]).imag / omega_rf
+    y_in = 1 / points_if["i_ip"]
+    y_out = 1 / points_if["o_out"]
+    r_buffer = 1 / y_in.real
+    k_buffer = abs(points_if["i_out"] * y_out / (points_if["i_ip"] / r_buffer))
+    found = {
+        "r_mixer": r_mixer, "c_couple": c_couple, "c_sw": c_sw,
+        "r_buffer": r_buffer, "c_mx": y_in.imag / omega_if, "k_buffer": k_buffer,
+        "r_b": 1 / y_out.real, "c_b": y_out.imag / omega_if - DETECTOR_LOAD, "c_load": DETECTOR_LOAD,
+    }
+    for name, value in found.items():
+        if not value > 0:
+            raise measure.MeasurementError(f"{name} reads {value:.4g}")
+    return found
+
+
+def parameters(folder, header, netlist, flo, f_if):
+    """Every model parameter at the run's corner, from an ac deck and a two-tone transient of the blocks."""
+    run(folder, "blocks_ac", ac_deck(header, netlist, flo, f_if))
+    names = [n for tag in LNA_COPIES for n in lna_vectors(tag)] + list(MIXER_VECTORS)
+    rf = read_complex(folder / "blocks_rf.txt", names)
+    low = read_complex(folder / "blocks_if.txt", names)
+    dc = measure.read_printed(folder / "blocks_dc.txt", ["v(xmixm.sw_p)", "v(ipm)"])
+    omega_rf, omega_if = 2 * math.pi * (flo + f_if), 2 * math.pi * f_if
+
+    found = {"flo": flo, "r_source": measure.SOURCE_OHMS}
+    lna, y = lna_parameters(rf, omega_rf)
+    found.update(lna)
+    found.update(bank(rf, low, omega_rf, omega_if))
+    found.update(mixer_parameters(dc, rf, low, omega_rf, omega_if))
+
+    # The lna alone starts from its operating point, so its coupling networks
+    # settle within 0.1 us.
+    settle, window = 0.1e-6, two_tone_window(flo)
+    run(folder, "blocks_two_tone", two_tone_deck(header, netlist, flo, settle, window))
+    time, (v_x, i_p, i_n) = measure.read_wrdata(folder / "blocks_two_tone.txt", 3)
+    if time[-1] < (settle + window) * (1 - 1e-4):
+        raise measure.MeasurementError("the two-tone record ends early")
+    start, stop = time[-1] - window, time[-1]
+    # the probes' current flows out of the lna into its load
+    found["g2_cg"], found["g3_cg"], level = intermodulation(time, v_x, i_p, flo, -y[1, 0], start, stop)
+    found["g2_cs"], found["g3_cs"], _ = intermodulation(time, v_x, i_n, flo, -y[2, 0], start, stop)
+    found["two_tone_x_mv"] = level * 1e3
+    return found
