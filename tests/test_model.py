@@ -95,7 +95,7 @@ def test_iip3_from_a_known_cubic():
     im3_in = model.available_dbm(cube * amplitude ** 3 / gain)
     assert result["im3_input_dbm"] == pytest.approx(im3_in, abs=0.01)
     assert result["oob_iip3_dbm"] == pytest.approx(-10 + (-10 - im3_in) / 2, abs=0.01)
-    # A^2 * IIP3 amplitude: IIP3 is where the referred IM3 equals the tone
+    # the referred IM3 equals the tone where A^2 = gain/cube
     expected = model.available_dbm(math.sqrt(gain / cube))
     assert result["oob_iip3_dbm"] == pytest.approx(expected, abs=0.01)
     assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
