@@ -99,14 +99,15 @@ def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, r_buffer=320.0, c
     i_ip = 1 / (1 / r_buffer + 1j * OMEGA_IF * c_mx)
     y_out = 1 / r_b + 1j * OMEGA_IF * (c_b + blocks.DETECTOR_LOAD)
     low = {"i_ip": i_ip, "o_out": 1 / y_out, "i_out": k_buffer * (i_ip / r_buffer) / y_out}
-    dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT}
+    dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT, "v(bbipm)": 1.1,
+          "v(xcbipm.top)": 1.1 + 170e-6 * r_b}
     return dc, rf, low
 
 
 def test_mixer_parameters_read_a_known_mixer():
     found = blocks.mixer_parameters(*mixer_points(), OMEGA_RF, OMEGA_IF)
     expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "c_mx": 20e-12,
-                "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
+                "k_buffer": 0.9, "i_buffer": 170e-6, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
 

@@ -252,6 +252,20 @@ def test_example_gain_and_sideband(tmp_path):
     assert upper - lower > 40
 
 
+def test_buffer_saturates_at_its_bias_current(tmp_path):
+    params = example()
+    flo = params["flo"]
+    gains = {}
+    for bias in (170e-6, 85e-6):
+        params["i_buffer"] = bias
+        for amplitude in (model.SMALL_AMPLITUDE, 0.3):
+            record = model.run_model(params, [(flo + 2e6, amplitude)], tmp_path, f"b{bias:g}_{amplitude:g}")
+            gains[bias, amplitude] = model.i_gain_db(record, flo + 2e6, 2e6, amplitude)
+    assert gains[170e-6, model.SMALL_AMPLITUDE] == pytest.approx(gains[85e-6, model.SMALL_AMPLITUDE], abs=0.05)
+    # deep in saturation the output follows the bias current
+    assert gains[170e-6, 0.3] - gains[85e-6, 0.3] == pytest.approx(6.0, abs=1.0)
+
+
 # The book's figures for its 4-path case (Wide-band CMOS receivers, section 5.1)
 BOOK_IN_BAND = 82.8                      # (5.8), ohm
 BOOK_HALF_BANDWIDTH = 7.23               # (5.7), MHz

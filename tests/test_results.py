@@ -57,3 +57,44 @@ def test_a_run_with_a_drawn_cell_names_it(tmp_path):
 def test_drawn_cells_of_the_configuration():
     assert results.drawn_cells(results.ROOT / "signoff" / "texwur.toml") == ["lna"]
     assert results.source_text("layout", []) == "extracted layout"
+
+
+# SUMMARY FOR THE README AND THE DATASHEET
+
+SUMMARY_ROWS = {"texwur:gain": {"name": "gain", "figure": "rx.gain_db", "min": 18, "unit": "dB"},
+                "texwur:model_gain": {"name": "model_gain", "figure": "model.model_gain_db", "min": 18, "unit": "dB"}}
+
+
+@pytest.mark.parametrize("first, second", [("ci", "crossings"), ("crossings", "ci")])
+def test_summary_takes_the_worst_over_every_run_in_either_order(first, second):
+    runs = {"ci": [("tt flo=868e6", 24.0), ("ss flo=868e6", 22.5)], "crossings": [("ss_hot flo=868e6", 21.7)]}
+    values = [{"row": "texwur:gain", "where": where, "value": value, "netlist": "schematic", "run": run}
+              for run in (first, second) for where, value in runs[run]]
+    line = results.summary({"texwur:gain": SUMMARY_ROWS["texwur:gain"]}, values, {"texwur": ["lna"]})[0]
+    assert line["Worst"] == "21.7 dB" and line["Run"] == "crossings" and line["Where"] == "ss_hot flo=868e6"
+    assert line["Typical"] == "24 dB"
+    assert line["From"] == "schematic, extracted lna"
+
+
+def test_summary_names_the_model_and_an_unmeasured_row():
+    values = [{"row": "texwur:model_gain", "where": "tt flo=868e6", "value": 25.1, "netlist": "schematic", "run": "ci"}]
+    lines = results.summary(SUMMARY_ROWS, values)
+    assert lines[0]["Worst"] == "not measured"
+    assert lines[1]["From"] == "model"
+
+
+def test_summary_file_gives_the_readme_table(tmp_path):
+    values = [{"row": "texwur:gain", "where": "tt flo=868e6", "value": 24.0, "netlist": "layout", "run": "ci"}]
+    path = tmp_path / "results.csv"
+    results.write_summary(path, results.summary({"texwur:gain": SUMMARY_ROWS["texwur:gain"]}, values))
+    text = results.summary_table(path)
+    assert text.splitlines()[2] == "| texwur:gain | at least 18 dB | 24 dB | tt flo=868e6 | 24 dB | extracted layout | ci |"
+
+
+def test_garbled_summary_file_fails(tmp_path):
+    path = tmp_path / "results.csv"
+    path.write_text("row,value\ngain,24\n")
+    with pytest.raises(MeasurementError):
+        results.summary_table(path)
+    with pytest.raises(MeasurementError):
+        results.summary_table(tmp_path / "none.csv")

@@ -87,7 +87,7 @@ MIXER_VECTORS = {"s_p": "v(lps)", "s_sw": "v(xmixs.sw_p)", "s_i": "-i(vlps)", "i
 def ac_control(vectors, frequencies):
     """Control lines: one ac point a frequency, each vector printed as its real and imaginary parts."""
     lines = [".control", "set num_threads=1", "set numdgt=12", "op",
-             "print v(xmixm.sw_p) v(ipm) > blocks_dc.txt" if "m_dc" in vectors else ""]
+             "print v(xmixm.sw_p) v(ipm) v(xcbipm.top) v(bbipm) > blocks_dc.txt" if "m_dc" in vectors else ""]
     for label, frequency in frequencies.items():
         lines.append(f"ac lin 1 {frequency:.9g} {frequency:.9g}")
         names = []
@@ -220,6 +220,9 @@ def intermodulation(time, v_x, i_out, flo, gm, start, stop):
 
 def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
     r_mixer = (dc["v(xmixm.sw_p)"] - dc["v(ipm)"]) / DRIVE_CURRENT
+    # the buffer's bias current, which its signal current cannot exceed, flows in R_B
+    r_b = 1 / (1 / points_if["o_out"]).real
+    i_buffer = (dc["v(xcbipm.top)"] - dc["v(bbipm)"]) / r_b
     c_couple = (points_rf["s_i"] / (points_rf["s_p"] - points_rf["s_sw"])).imag / omega_rf
     c_sw = (points_rf["s_i"] / points_rf["s_sw"]).imag / omega_rf
     y_in = 1 / points_if["i_ip"]
@@ -228,7 +231,7 @@ def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
     k_buffer = abs(points_if["i_out"] * y_out / (points_if["i_ip"] / r_buffer))
     found = {
         "r_mixer": r_mixer, "c_couple": c_couple, "c_sw": c_sw,
-        "r_buffer": r_buffer, "c_mx": y_in.imag / omega_if, "k_buffer": k_buffer,
+        "r_buffer": r_buffer, "c_mx": y_in.imag / omega_if, "k_buffer": k_buffer, "i_buffer": i_buffer,
         "r_b": 1 / y_out.real, "c_b": y_out.imag / omega_if - DETECTOR_LOAD, "c_load": DETECTOR_LOAD,
     }
     for name, value in found.items():
@@ -243,7 +246,7 @@ def parameters(folder, header, netlist, flo, f_if):
     names = [n for tag in LNA_COPIES for n in lna_vectors(tag)] + list(MIXER_VECTORS)
     rf = read_complex(folder / "blocks_rf.txt", names)
     low = read_complex(folder / "blocks_if.txt", names)
-    dc = measure.read_printed(folder / "blocks_dc.txt", ["v(xmixm.sw_p)", "v(ipm)"])
+    dc = measure.read_printed(folder / "blocks_dc.txt", ["v(xmixm.sw_p)", "v(ipm)", "v(xcbipm.top)", "v(bbipm)"])
     omega_rf, omega_if = 2 * math.pi * (flo + f_if), 2 * math.pi * f_if
 
     found = {"flo": flo, "r_source": measure.SOURCE_OHMS}

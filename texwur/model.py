@@ -19,7 +19,7 @@ BANK_SOURCES = [ROOT / "model" / f"{name}.sv" for name in ("texwur_lo", "texwur_
 PARAMETERS = ("flo", "r_source", "c_in", "c_x", "r_bank", "c_bb", "r_lna",
               "gm_cg", "g2_cg", "g3_cg", "r_cg", "c_cg",
               "gm_cs", "g2_cs", "g3_cs", "r_cs", "c_cs",
-              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "k_buffer", "r_b", "c_b", "c_load")
+              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "k_buffer", "i_buffer", "r_b", "c_b", "c_load")
 SIGNED = {"gm_cg", "g2_cg", "g3_cg", "gm_cs", "g2_cs", "g3_cs"}
 
 STEPS = 128                              # time steps per LO period
@@ -27,14 +27,14 @@ DECIMATION = 4                           # record 32 points per LO period
 SETTLE = 0.3e-6
 WINDOW = 1e-6
 STOP = SETTLE + WINDOW + 5e-9            # room to start the window on a record point
-JOBS = 2
+JOBS = 1
 
 WANTED_IF = 2e6
 REJECT_OFFSET = 20e6
 SMALL_AMPLITUDE = 2e-3
-COMPRESSION_DBM = (-20, -12, -8, -5, -3, -1, 1, 3, 5, 7, 9, 11, 13, 15)
+COMPRESSION_DBM = (-50, -44, -40, -37, -34, -32, -30, -28, -26, -24, -22, -20, -17, -14, -10, -5, 0, 5, 10, 15)
 IIP3_OFFSETS = (52e6, 102e6)
-IIP3_DBM = (-10.0, -5.0)
+IIP3_DBM = (-40.0, -35.0)
 IM3_SLOPE_TOLERANCE = 0.1
 
 

@@ -1,0 +1,148 @@
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from texwur import measure  # noqa: E402
+
+SIZE = (5.6, 3.4)
+DPI = 110
+
+
+def read_figures(path):
+    """The 'name = value' lines that a bench printed to its log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)}
+    if not figures:
+        raise measure.MeasurementError(f"{path}: no figures")
+    return figures
+
+
+def offsets_of(figures, prefix):
+    """Offset in MHz and value of every figure named PREFIX_p2_db, PREFIX_m3_db and so on."""
+    points = []
+    for name, value in figures.items():
+        match = re.fullmatch(rf"{prefix}_([pm])([0-9.]+)_db", name)
+        if match:
+            sign = 1 if match.group(1) == "p" else -1
+            points.append((sign * float(match.group(2)), value))
+    if not points:
+        raise measure.MeasurementError(f"no {prefix} figures against offset")
+    return sorted(points)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+# CURVES
+
+def gain_against_offset(path, transistors, model, run):
+    """Gain against offset from f_LO: transistor points and model curves, one colour per f_LO."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for (label, points), colour in zip(transistors.items(), ("C0", "C1")):
+        x, y = zip(*points)
+        axes.plot(x, y, "o", color=colour, label=f"{label}, transistors")
+        if label in model:
+            mx, my = zip(*model[label])
+            axes.plot(mx, my, "-", color=colour, label=f"{label}, model")
+    axes.set_xlabel("offset from f_LO (MHz)")
+    axes.set_ylabel("gain to I + jQ (dB)")
+    axes.set_title(run, fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def s11_against_frequency(path, sweeps, run):
+    """S11 at each sweep tone, against RF frequency, one trace per f_LO."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for label, (flo, points) in sweeps.items():
+        x, y = zip(*points)
+        axes.plot(flo / 1e6 + np.array(x), y, "o-", label=label)
+    axes.axhline(-8, color="k", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.set_title(run, fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def wake_transient(path, record, f_if, enable_time, run):
+    """Envelope of the I + jQ baseband after enable rises."""
+    time, (ip, in_, qp, qn, enable) = measure.read_wrdata(record, 5)
+    baseband = (ip - in_) + 1j * (qp - qn)
+    period = 1 / f_if
+    # the envelope over a sliding IF period takes out the image and the ripple
+    step = np.median(np.diff(time))
+    grid = np.arange(time[0], time[-1], step)
+    values = np.interp(grid, time, baseband.real) + 1j * np.interp(grid, time, baseband.imag)
+    width = max(1, int(round(period / step)))
+    envelope = np.abs(np.convolve(values * np.exp(-2j * np.pi * f_if * grid), np.ones(width) / width, "same"))
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot((grid - enable_time) * 1e9, envelope * 1e3, label="|I + jQ| at 2 MHz, averaged over one IF period")
+    axes.plot((time - enable_time) * 1e9, np.interp(time, time, enable) * 10, label="en (scaled)")
+    axes.axvline(1000, color="k", linestyle="--", linewidth=0.8, label="1 us limit")
+    axes.set_xlabel("time after en rises (ns)")
+    axes.set_ylabel("mV")
+    axes.set_title(run, fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def noise_terms(path, terms, run):
+    """Noise factor terms per corner as stacked bars, with the noise figure above each."""
+    labels = list(terms)
+    lna = np.array([terms[k]["f_lna_part"] for k in labels])
+    post = np.array([terms[k]["f_post"] for k in labels])
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.bar(labels, lna, label="LNA with bank loss and folding")
+    axes.bar(labels, post, bottom=lna, label="mixer and buffers")
+    for k, label in enumerate(labels):
+        axes.text(k, lna[k] + post[k], f"{terms[label]['nf_db']:.1f} dB", ha="center", va="bottom", fontsize=7)
+    axes.set_ylabel("noise factor")
+    axes.set_title(run, fontsize=8)
+    axes.tick_params(axis="x", labelsize=7)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def compression(path, levels, gains, p1db, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(levels, gains, "o-", label="transistors")
+    axes.axvline(p1db, color="k", linestyle="--", linewidth=0.8, label=f"P1dB {p1db:.1f} dBm")
+    axes.set_xlabel("available source power per tone (dBm)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(run, fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def p1db(levels, gains):
+    """Input level at which the gain has fallen 1 dB below its value at the lowest level."""
+    order = np.argsort(levels)
+    levels, gains = np.asarray(levels)[order], np.asarray(gains)[order]
+    drop = gains[0] - gains
+    above = np.nonzero(drop >= 1.0)[0]
+    if len(levels) < 3 or not len(above):
+        raise measure.MeasurementError("the levels do not reach 1 dB of compression")
+    k = above[0]
+    return float(np.interp(1.0, drop[k - 1:k + 1], levels[k - 1:k + 1]))
+
+
+if __name__ == "__main__":
+    print("texwur.plots is called from texwur.figures", file=sys.stderr)
+    sys.exit(2)
