@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESULTS := signoff/texwur.toml:build/signoff/texwur/spec/values.csv signoff/lna.toml:build/signoff/lna/spec/values.csv
 
-.PHONY: setup layout rx test pytest signoff pending readme mutants crossings
+.PHONY: setup layout rx test pytest signoff pending readme mutants crossings datasheet plots results
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -44,3 +44,23 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/lna.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# DATASHEET
+# The curves' runs at tt, outside CI, then the plots from them and from the last signoff run.
+DATASHEET_OUT := build/datasheet
+DATASHEET_LABEL ?= make datasheet at $(shell git rev-parse --short HEAD)
+SIGNOFF_LABEL ?= signoff run at $(shell git rev-parse --short HEAD)
+
+datasheet: layout
+	@mkdir -p $(DATASHEET_OUT)
+	signoff sim datasheet/texwur.toml sweep --corner tt --samples 0 -j 2 --at flo=433e6 --out $(DATASHEET_OUT)/sweep_433e6
+	signoff sim datasheet/texwur.toml sweep --corner tt --samples 0 -j 2 --at flo=868e6 --out $(DATASHEET_OUT)/sweep_868e6
+	signoff sim signoff/texwur.toml model --corner tt --samples 0 --at flo=433e6 --out $(DATASHEET_OUT)/model_433e6
+	signoff sim signoff/texwur.toml model --corner tt --samples 0 --at flo=868e6 --out $(DATASHEET_OUT)/model_868e6
+	signoff sim signoff/texwur.toml wake --corner tt --samples 0 --at flo=868e6 --out $(DATASHEET_OUT)/wake_868e6
+	signoff sim datasheet/texwur.toml supply --corner tt --samples 0 --at flo=868e6 --out $(DATASHEET_OUT)/supply_868e6
+	signoff sim datasheet/texwur.toml compression --corner tt --samples 0 -j 3 \
+	  --at flo=868e6 --at level=3.56e-3,11.2e-3,20e-3,28.2e-3,39.9e-3,56.4e-3 --out $(DATASHEET_OUT)/compression_868e6
+
+plots:
+	$(PYTHON) -m texwur.plots $(DATASHEET_OUT) build/signoff/texwur doc "$(DATASHEET_LABEL)" "$(SIGNOFF_LABEL)"

@@ -20,7 +20,12 @@ def read_figures(path):
         text = Path(path).read_text()
     except OSError as error:
         raise measure.MeasurementError(f"{path}: {error}") from None
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)}
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"{path}: {name} is not a number: {value}") from None
     if not figures:
         raise measure.MeasurementError(f"{path}: no figures")
     return figures
@@ -143,6 +148,59 @@ def p1db(levels, gains):
     return float(np.interp(1.0, drop[k - 1:k + 1], levels[k - 1:k + 1]))
 
 
+# DATASHEET FIGURES
+
+def one(pattern, base):
+    found = sorted(Path(base).glob(pattern))
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{base}/{pattern}: {len(found)} runs found, expected one")
+    return found[0]
+
+
+def main(argv):
+    """Every datasheet plot, from the make datasheet runs in RUNS and a signoff run in SIGNOFF."""
+    if len(argv) != 6:
+        raise measure.MeasurementError("usage: python3 -m texwur.plots RUNS SIGNOFF OUT LABEL SIGNOFF_LABEL")
+    runs, signoff_dir, out, label, signoff_label = Path(argv[1]), Path(argv[2]), Path(argv[3]), argv[4], argv[5]
+    from texwur import model
+
+    transistors, model_curves, s11 = {}, {}, {}
+    for flo in (433e6, 868e6):
+        name = f"{flo / 1e6:g} MHz"
+        sweep = read_figures(one("spec/sweep/tt_*/command.log", runs / f"sweep_{flo / 1e6:g}e6"))
+        transistors[name] = offsets_of(sweep, "gain")
+        s11[name] = (flo, offsets_of(sweep, "s11"))
+        params = model.load_parameters(one("spec/model/tt_*/model_params.json", runs / f"model_{flo / 1e6:g}e6"))
+        offsets = [offset * 1e6 for offset, _ in transistors[name]]
+        dense = sorted(set(offsets) | set(np.arange(-100e6, 101e6, 5e6)) - {0.0})
+        gains = model.gain_sweep(params, dense, runs / f"model_sweep_{flo / 1e6:g}e6")
+        model_curves[name] = [(offset / 1e6, gain) for offset, gain in zip(dense, gains)]
+    gain_against_offset(out / "gain-offset.png", transistors, model_curves, f"{label}: tt, extracted lna")
+    s11_against_frequency(out / "s11-frequency.png", s11, f"{label}: tt, extracted lna")
+
+    wake_folder = one("spec/wake/tt_*", runs / "wake_868e6")
+    f_if, = (measure.read_printed(wake_folder / "stimulus.txt", ["f_if"])["f_if"],)
+    wake_transient(out / "wake.png", wake_folder / "wake.txt", f_if, 100e-9, f"{label}: tt, 868 MHz")
+
+    levels, gains = [], []
+    for log in sorted((runs / "compression_868e6").glob("spec/compression/tt_*/post.log")):
+        figures = read_figures(log)
+        levels.append(figures["level_dbm"])
+        gains.append(figures["gain_db"])
+    compression(out / "compression.png", levels, gains, p1db(levels, gains), f"{label}: tt, 868 MHz")
+
+    terms = {}
+    for log in sorted(signoff_dir.glob("spec/nf/*/command.log")):
+        corner, _, flo = log.parent.name.partition("_flo_")
+        terms[f"{corner} {float(flo) / 1e6:g}"] = read_figures(log)
+    if len(terms) < 6:
+        raise measure.MeasurementError(f"{signoff_dir}: {len(terms)} nf runs, expected six")
+    noise_terms(out / "noise-terms.png", terms, f"{signoff_label}: estimate, extracted lna")
+
+
 if __name__ == "__main__":
-    print("texwur.plots is called from texwur.figures", file=sys.stderr)
-    sys.exit(2)
+    try:
+        main(sys.argv)
+    except measure.MeasurementError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)
