@@ -36,7 +36,8 @@ readme:
 mutants:
 	$(PYTHON) tests/mutants.py
 
-# the drawn lna: Magic writes build/layout/lna.gds and the cells' .mag files
+# the drawn lna: Magic writes build/layout/lna.gds and the cells' .mag files, then
+# extracts it with parallel devices merged into build/layout/lna_merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
@@ -44,3 +45,4 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/lna.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extract.py build/layout/lna.gds spice/lna.spice build/layout/lna_merged.spice

@@ -1,9 +1,9 @@
 Simulation time
 ===============
 
-The specification aims CI at 30 minutes. With the lna simulated from its
-extracted netlist, CI now takes about twice that, and the aim is on the
-pending list.
+The specification aims CI at 30 minutes. The last CI run, with the lna
+simulated from signoff's own extraction, took about twice that, and the aim
+is on the pending list.
 
 - Magic extracts every finger of the lna's transistors as a device of its
   own, so the lna's 12 MOS instances of the schematic become 316 MOS
@@ -14,6 +14,12 @@ pending list.
 - With ``chgtol=1e-13`` the same run took 5.1 CPU-minutes. Its figures moved
   by 0.06 dB (S11), 0.01 dB (gain) and 0.02 dB (rejection), so the chain
   configuration sets that option.
+- The chain and lna configurations now simulate Magic's extraction with
+  parallel fingers merged (12 MOS devices, the same wiring), which
+  ``make layout`` writes. It cut an rx run to 0.4 of its time and moved no
+  figure by more than 0.0002 dB (the note "Chain simulation time with the
+  lna's fingers merged"). Its estimate for CI is about 150 CPU-minutes, or
+  26 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +42,20 @@ pending list.
    * - rx, ss, 868 MHz, extracted lna
      - 6.4 CPU-min
      - ``chgtol=1e-13``, redesigned LNA
+   * - rx, tt, 868 MHz, extracted lna
+     - 7.3 CPU-min
+     - ``chgtol=1e-13``, the rx command above with ``--out build/ci-time/current``, run beside
+       two other workers (load average 4 to 8)
+   * - rx, tt, 868 MHz, merged extraction
+     - 2.9 CPU-min
+     - ``chgtol=1e-13``, the same command with ``--out build/ci-time/merged``, the same load
+   * - front, ss, 868 MHz, merged extraction
+     - 0.7 CPU-min
+     - ``signoff sim signoff/lna.toml front --corner ss --samples 0 --at flo=868e6``, 4.3
+       on signoff's extraction under the same load
+   * - nf, tt, 868 MHz, merged extraction
+     - 5.0 CPU-min
+     - two chain transients and a .noise, 14.6 on signoff's extraction under the same load
    * - lo, one run
      - about 0.4 CPU-min
      - schematic
@@ -45,5 +65,5 @@ pending list.
        crossing runs shared the machine for most of it. The chain's spec
        check took 3212 s of it.
 
-The rx runs (20 a CI run with the mismatch samples) and the nf runs (six,
+The rx runs (21 a CI run with the mismatch samples) and the nf runs (six,
 each two chain transients and a .noise) are most of the cost.
