@@ -9,7 +9,7 @@ module texwur_tb;
   real gm_cg, g2_cg, g3_cg, r_cg, c_cg;
   real gm_cs, g2_cs, g3_cs, r_cs, c_cs;
   real c_couple, c_sw, r_mixer, c_mx;
-  real r_buffer, k_buffer, i_buffer, r_b, c_b, c_load;
+  real r_buffer, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, c_load;
   int  steps, decimation, tones, count, last, file, skip;
   string record;
 
@@ -56,6 +56,8 @@ module texwur_tb;
     need("c_mx", c_mx);
     need("r_buffer", r_buffer);
     need("k_buffer", k_buffer);
+    need("k2_buffer", k2_buffer);
+    need("k3_buffer", k3_buffer);
     need("i_buffer", i_buffer);
     need("r_b", r_b);
     need("c_b", c_b);

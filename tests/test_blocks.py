@@ -99,15 +99,14 @@ def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, r_buffer=320.0, c
     i_ip = 1 / (1 / r_buffer + 1j * OMEGA_IF * c_mx)
     y_out = 1 / r_b + 1j * OMEGA_IF * (c_b + blocks.DETECTOR_LOAD)
     low = {"i_ip": i_ip, "o_out": 1 / y_out, "i_out": k_buffer * (i_ip / r_buffer) / y_out}
-    dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT, "v(bbipm)": 1.1,
-          "v(xcbipm.top)": 1.1 + 170e-6 * r_b}
+    dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT}
     return dc, rf, low
 
 
 def test_mixer_parameters_read_a_known_mixer():
     found = blocks.mixer_parameters(*mixer_points(), OMEGA_RF, OMEGA_IF)
     expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "c_mx": 20e-12,
-                "k_buffer": 0.9, "i_buffer": 170e-6, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
+                "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
 
@@ -191,3 +190,27 @@ def test_supply_network_feeds_every_block_through_the_package():
 def test_available_power_of_a_known_source():
     assert datasheet.available_dbm(0.02) == pytest.approx(-30.0, abs=1e-9)
     assert datasheet.available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
+
+
+# BUFFER POLYNOMIAL
+
+@pytest.mark.parametrize("k2, k3", [(-300.0, -2e7), (300.0, 2e7)])
+def test_buffer_polynomial_reads_known_terms(k2, k3):
+    injected = np.linspace(-40e-6, 40e-6, 21)
+    # current into the input lowers the current in R_B
+    load = 140e-6 - (0.9 * injected + k2 * injected ** 2 + k3 * injected ** 3)
+    found = blocks.buffer_polynomial(injected, load, 0.9)
+    assert found[0] == pytest.approx(k2, rel=1e-6)
+    assert found[1] == pytest.approx(k3, rel=1e-6)
+    assert found[2] == pytest.approx(140e-6, rel=1e-9)
+
+
+def test_buffer_polynomial_needs_the_ac_gain_and_both_signs():
+    injected = np.linspace(-40e-6, 40e-6, 21)
+    with pytest.raises(MeasurementError):
+        blocks.buffer_polynomial(injected, 140e-6 + 0.9 * injected, 0.9)
+    with pytest.raises(MeasurementError):
+        blocks.buffer_polynomial(np.linspace(0, 40e-6, 11), 140e-6 - 0.9 * np.linspace(0, 40e-6, 11), 0.9)
+    # a bias below the sweep's swing
+    with pytest.raises(MeasurementError):
+        blocks.buffer_polynomial(injected, 30e-6 - 0.9 * injected, 0.9)

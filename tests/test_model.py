@@ -127,6 +127,21 @@ def test_iip3_fails_on_a_product_that_grows_as_the_square():
         model.two_tone_iip3(records, amplitudes, F_LO, 20.0)
 
 
+def test_iip3_takes_the_first_pair_that_grows_as_the_cube():
+    gain, cube = 10.0, 0.05
+    records, amplitudes = [], []
+    for level in (-20.0, -15.0, -10.0):
+        amplitude = model.amplitude_at(level)
+        # a fixed floor swamps the product at the lowest level
+        product = cube * amplitude ** 3 + (0.05 * model.amplitude_at(-10.0) ** 3 if level == -20.0 else 0.0)
+        outputs = [(52e6, gain * amplitude), (102e6, 0.5 * gain * amplitude), (2e6, product)]
+        records.append(synthetic([(F_LO + 52e6, amplitude), (F_LO + 102e6, amplitude)], outputs))
+        amplitudes.append(amplitude)
+    result = model.two_tone_iip3(records, amplitudes, F_LO, 20 * math.log10(gain))
+    assert result["iip3_tone_dbm"] == pytest.approx(-15.0, abs=0.01)
+    assert result["oob_iip3_dbm"] == pytest.approx(model.available_dbm(math.sqrt(gain / cube)), abs=0.01)
+
+
 # RECORDS AND PARAMETERS
 
 def write_record(path, rows):
@@ -252,18 +267,21 @@ def test_example_gain_and_sideband(tmp_path):
     assert upper - lower > 40
 
 
-def test_buffer_saturates_at_its_bias_current(tmp_path):
+def test_buffer_polynomial_bends_the_gain_its_own_way(tmp_path):
     params = example()
     flo = params["flo"]
+    params.update(g2_cg=0.0, g3_cg=0.0, g2_cs=0.0, g3_cs=0.0, k2_buffer=0.0)
     gains = {}
-    for bias in (170e-6, 85e-6):
-        params["i_buffer"] = bias
-        for amplitude in (model.SMALL_AMPLITUDE, 0.3):
-            record = model.run_model(params, [(flo + 2e6, amplitude)], tmp_path, f"b{bias:g}_{amplitude:g}")
-            gains[bias, amplitude] = model.i_gain_db(record, flo + 2e6, 2e6, amplitude)
-    assert gains[170e-6, model.SMALL_AMPLITUDE] == pytest.approx(gains[85e-6, model.SMALL_AMPLITUDE], abs=0.05)
-    # deep in saturation the output follows the bias current
-    assert gains[170e-6, 0.3] - gains[85e-6, 0.3] == pytest.approx(6.0, abs=1.0)
+    for k3 in (0.0, -2e7, 2e7):
+        params["k3_buffer"] = k3
+        for amplitude in (model.SMALL_AMPLITUDE, 0.03):
+            record = model.run_model(params, [(flo + 2e6, amplitude)], tmp_path, f"k{k3:g}_{amplitude:g}")
+            gains[k3, amplitude] = model.i_gain_db(record, flo + 2e6, 2e6, amplitude)
+    small = gains[0.0, model.SMALL_AMPLITUDE]
+    assert gains[0.0, 0.03] == pytest.approx(small, abs=0.02)
+    assert gains[-2e7, model.SMALL_AMPLITUDE] == pytest.approx(small, abs=0.05)
+    assert gains[-2e7, 0.03] < small - 0.5
+    assert gains[2e7, 0.03] > small + 0.5
 
 
 # The book's figures for its 4-path case (Wide-band CMOS receivers, section 5.1)

@@ -13,6 +13,7 @@ DETECTOR_LOAD = 1e-12  # each baseband output's load in every chain bench
 DRIVE_CURRENT = 10e-6  # dc into a mixer switch for its on-resistance
 TWO_TONE = (52e6, 102e6)  # offsets whose IM3 lands at f_LO + 2 MHz
 TWO_TONE_AMPLITUDE = 60e-3  # per tone at the source, about 30 mV at X
+BUFFER_SWEEP = 100e-6  # dc into a buffer's input, two thirds of its bias
 
 
 def stimulus_parameters():
@@ -85,15 +86,16 @@ MIXER_VECTORS = {"s_p": "v(lps)", "s_sw": "v(xmixs.sw_p)", "s_i": "-i(vlps)", "i
 
 
 def ac_control(vectors, frequencies):
-    """Control lines: one ac point a frequency, each vector printed as its real and imaginary parts."""
+    """Control lines: the dc points, then one ac point a frequency with each vector's real and imaginary parts."""
+    step = BUFFER_SWEEP / 10
     lines = [".control", "set num_threads=1", "set numdgt=12", "op",
-             "print v(xmixm.sw_p) v(ipm) v(xcbipm.top) v(bbipm) > blocks_dc.txt" if "m_dc" in vectors else ""]
+             "print v(xmixm.sw_p) v(ipm) > blocks_dc.txt",
+             f"dc iinji {-BUFFER_SWEEP:g} {BUFFER_SWEEP + step / 2:g} {step:g}",
+             "wrdata blocks_buffer.txt v(bbipi) v(xcbipi.top)"]
     for label, frequency in frequencies.items():
         lines.append(f"ac lin 1 {frequency:.9g} {frequency:.9g}")
         names = []
         for name, expression in vectors.items():
-            if name == "m_dc":
-                continue
             lines.append(f"let {name}_re = real({expression})")
             lines.append(f"let {name}_im = imag({expression})")
             names += [f"{name}_re", f"{name}_im"]
@@ -109,7 +111,6 @@ def ac_deck(header, netlist, flo, f_if):
     for tag in LNA_COPIES:
         vectors.update(lna_vectors(tag))
     vectors.update(MIXER_VECTORS)
-    vectors["m_dc"] = ""
     return (f"texwur model parameters from block simulations\n.include {header}\n.include {netlist}\n"
             f"{stimulus_parameters()}\nvdd vdd 0 {{vdd}}\nven en 0 {{vdd}}\n{body}"
             + ac_control(vectors, {"rf": flo + f_if, "if": f_if}) + "\n")
@@ -220,9 +221,6 @@ def intermodulation(time, v_x, i_out, flo, gm, start, stop):
 
 def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
     r_mixer = (dc["v(xmixm.sw_p)"] - dc["v(ipm)"]) / DRIVE_CURRENT
-    # the buffer's bias current, which its signal current cannot exceed, flows in R_B
-    r_b = 1 / (1 / points_if["o_out"]).real
-    i_buffer = (dc["v(xcbipm.top)"] - dc["v(bbipm)"]) / r_b
     c_couple = (points_rf["s_i"] / (points_rf["s_p"] - points_rf["s_sw"])).imag / omega_rf
     c_sw = (points_rf["s_i"] / points_rf["s_sw"]).imag / omega_rf
     y_in = 1 / points_if["i_ip"]
@@ -231,7 +229,7 @@ def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
     k_buffer = abs(points_if["i_out"] * y_out / (points_if["i_ip"] / r_buffer))
     found = {
         "r_mixer": r_mixer, "c_couple": c_couple, "c_sw": c_sw,
-        "r_buffer": r_buffer, "c_mx": y_in.imag / omega_if, "k_buffer": k_buffer, "i_buffer": i_buffer,
+        "r_buffer": r_buffer, "c_mx": y_in.imag / omega_if, "k_buffer": k_buffer,
         "r_b": 1 / y_out.real, "c_b": y_out.imag / omega_if - DETECTOR_LOAD, "c_load": DETECTOR_LOAD,
     }
     for name, value in found.items():
@@ -240,13 +238,33 @@ def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
     return found
 
 
+def buffer_polynomial(injected, load_current, k_buffer):
+    """Second- and third-order terms of a buffer's output current against the current into its input, and its bias.
+
+    Current into the input takes its share out of the device, and so out of
+    R_B, which raises the output. The fit is a cubic over the dc sweep, in
+    the output current's change, with the linear term left to the ac
+    measurement. The bias current in R_B is where the output clips.
+    """
+    if len(injected) < 7 or injected.min() >= 0 or injected.max() <= 0:
+        raise measure.MeasurementError("the buffer sweep does not span both signs of input current")
+    bias = float(np.interp(0.0, injected, load_current))
+    change = -(load_current - bias)
+    k3, k2, k1, _ = np.polyfit(injected, change, 3)
+    if abs(k1 / k_buffer - 1) > 0.05:
+        raise measure.MeasurementError(f"the buffer's dc gain {k1:.4g} is not its ac gain {k_buffer:.4g}")
+    if bias <= np.abs(change).max():
+        raise measure.MeasurementError(f"the buffer's bias {bias:.4g} A is below its swing in the sweep")
+    return k2, k3, bias
+
+
 def parameters(folder, header, netlist, flo, f_if):
     """Every model parameter at the run's corner, from an ac deck and a two-tone transient of the blocks."""
     run(folder, "blocks_ac", ac_deck(header, netlist, flo, f_if))
     names = [n for tag in LNA_COPIES for n in lna_vectors(tag)] + list(MIXER_VECTORS)
     rf = read_complex(folder / "blocks_rf.txt", names)
     low = read_complex(folder / "blocks_if.txt", names)
-    dc = measure.read_printed(folder / "blocks_dc.txt", ["v(xmixm.sw_p)", "v(ipm)", "v(xcbipm.top)", "v(bbipm)"])
+    dc = measure.read_printed(folder / "blocks_dc.txt", ["v(xmixm.sw_p)", "v(ipm)"])
     omega_rf, omega_if = 2 * math.pi * (flo + f_if), 2 * math.pi * f_if
 
     found = {"flo": flo, "r_source": measure.SOURCE_OHMS}
@@ -254,6 +272,8 @@ def parameters(folder, header, netlist, flo, f_if):
     found.update(lna)
     found.update(bank(rf, low, omega_rf, omega_if))
     found.update(mixer_parameters(dc, rf, low, omega_rf, omega_if))
+    injected, (out, top) = measure.read_wrdata(folder / "blocks_buffer.txt", 2)
+    found["k2_buffer"], found["k3_buffer"], found["i_buffer"] = buffer_polynomial(injected, (top - out) / found["r_b"], found["k_buffer"])
 
     # The lna alone starts from its operating point, so its coupling networks
     # settle within 0.1 us.

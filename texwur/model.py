@@ -19,8 +19,8 @@ BANK_SOURCES = [ROOT / "model" / f"{name}.sv" for name in ("texwur_lo", "texwur_
 PARAMETERS = ("flo", "r_source", "c_in", "c_x", "r_bank", "c_bb", "r_lna",
               "gm_cg", "g2_cg", "g3_cg", "r_cg", "c_cg",
               "gm_cs", "g2_cs", "g3_cs", "r_cs", "c_cs",
-              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "k_buffer", "i_buffer", "r_b", "c_b", "c_load")
-SIGNED = {"gm_cg", "g2_cg", "g3_cg", "gm_cs", "g2_cs", "g3_cs"}
+              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "k_buffer", "k2_buffer", "k3_buffer", "i_buffer", "r_b", "c_b", "c_load")
+SIGNED = {"gm_cg", "g2_cg", "g3_cg", "gm_cs", "g2_cs", "g3_cs", "k2_buffer", "k3_buffer"}
 
 STEPS = 128                              # time steps per LO period
 DECIMATION = 4                           # record 32 points per LO period
@@ -34,7 +34,7 @@ REJECT_OFFSET = 20e6
 SMALL_AMPLITUDE = 2e-3
 COMPRESSION_DBM = (-50, -44, -40, -37, -34, -32, -30, -28, -26, -24, -22, -20, -17, -14, -10, -5, 0, 5, 10, 15)
 IIP3_OFFSETS = (52e6, 102e6)
-IIP3_DBM = (-40.0, -35.0)
+IIP3_DBM = (-35.0, -30.0, -25.0, -20.0, -15.0)
 IM3_SLOPE_TOLERANCE = 0.1
 
 
@@ -278,11 +278,14 @@ def im3_slope(levels_dbm, im3_dbm, tolerance=IM3_SLOPE_TOLERANCE):
 
 
 def two_tone_iip3(records, amplitudes, f_lo, gain_db, offsets=IIP3_OFFSETS):
-    """Out-of-band IIP3 from two-tone records at rising levels, taken at the lower level.
+    """Out-of-band IIP3 from two-tone records at rising levels.
 
     The tones sit at f_LO + 52 MHz and f_LO + 102 MHz, so 2*f1 - f2 lands at
     f_LO + 2 MHz, a 2 MHz IF clear of the baseband's DC. Each tone's power is
-    the available power of its measured open-circuit amplitude.
+    the available power of its measured open-circuit amplitude. The figure is
+    taken at the lower level of the first pair of neighbouring levels between
+    which IM3 grows 3 dB per dB: below it the record's floor shows, above it
+    the buffers clip.
     """
     f1, f2 = f_lo + offsets[0], f_lo + offsets[1]
     f_im3 = 2 * offsets[0] - offsets[1]
@@ -291,9 +294,18 @@ def two_tone_iip3(records, amplitudes, f_lo, gain_db, offsets=IIP3_OFFSETS):
         found = measure.source_tones(record.time, record.port_v, record.port_i, [f1, f2], amplitude, record.start, record.stop)
         tones_dbm.append(available_dbm(sum(found) / 2))
         im3s_dbm.append(im3_referred_dbm(record, f_lo, f_im3, gain_db))
-    slope = im3_slope(tones_dbm, im3s_dbm)
-    return {"oob_iip3_dbm": iip3_dbm(tones_dbm[0], im3s_dbm[0]), "im3_slope": slope,
-            "iip3_tone_dbm": tones_dbm[0], "im3_input_dbm": im3s_dbm[0]}
+    if len(tones_dbm) < 2:
+        raise MeasurementError("IIP3 needs at least two levels")
+    errors = []
+    for k in range(len(tones_dbm) - 1):
+        try:
+            slope = im3_slope(tones_dbm[k:k + 2], im3s_dbm[k:k + 2])
+        except MeasurementError as error:
+            errors.append(str(error))
+            continue
+        return {"oob_iip3_dbm": iip3_dbm(tones_dbm[k], im3s_dbm[k]), "im3_slope": slope,
+                "iip3_tone_dbm": tones_dbm[k], "im3_input_dbm": im3s_dbm[k]}
+    raise MeasurementError("no pair of levels shows third-order growth: " + "; ".join(errors))
 
 
 # FIGURES
