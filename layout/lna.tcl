@@ -5,17 +5,18 @@ set cin_columns 4
 set cin_rows 3
 set cf_units 5
 set cf_side 28.09
-set cg_side 19.21
+set cg_units 2
+set cg_side 28.09
 set m1_fingers 54
 set m2_fingers 112
 set m2_replica_width 1.6
 set rf_length 7.1
 set load_cg_fingers 20
 set load_cs_fingers 94
-set load_cg_units 3
+set load_cg_units 4
 set load_cs_units 21
 set load_length 6.96
-set rx_units 5
+set rx_units 6
 set rx_length 7.48
 set replica_units 10
 
@@ -474,8 +475,8 @@ foreach y {115.0 123.0} {
 tap vdd -265.2 104.3 m1
 
 # C_G above the core, its bottom plate to the bank's vss sheet
-set cg_y 148.0
-cap_column cg $cg_side 1
+set cg_y [expr {138.4 + $cg_side / 2.0}]
+cap_column cg $cg_side $cg_units
 place cg 0 -250.0 $cg_y
 rect m4 [bus_x ib_cg] [expr {$cg_y - 0.5}] -248.0 [expr {$cg_y + 0.5}]
 via_at 3 4 [bus_x ib_cg] $cg_y
@@ -485,7 +486,8 @@ via_at 3 4 -195.0 $cg_y 0.8
 
 # C_F above C_G, top plates to x and bottom plates straight to the g2 bus
 cap_column cf $cf_side $cf_units
-set cf_y [expr {$cg_y + 20.0 + $cf_side / 2.0}]
+set cg_top [expr {$cg_y + ($cg_units - 1) * ($cg_side + 3.5) + $cg_side / 2.0}]
+set cf_y [expr {$cg_top + 10.4 + $cf_side / 2.0}]
 place cf 0 -250.0 $cf_y
 rect m4 [bus_x x] [expr {$cf_y - 0.5}] -248.0 [expr {$cf_y + 0.5}]
 via_at 3 4 [bus_x x] $cf_y

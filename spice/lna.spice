@@ -235,21 +235,25 @@ xcbb3b23 vss bb3 sky130_fd_pr__cap_mim_m3_2 w=28.76 l=28.76
 * COMMON-GATE BRANCH
 * 54 replica fingers, since the replica sits at lower drain voltage
 xm1 lna_p ib_cg x vss sky130_fd_pr__nfet_01v8_lvt w=172.8 l=0.2 nf=54 ad=25.056 as=25.984 pd=188.46 ps=195.44
-* load, a triode switch over three poly units, 740 ohm
-* 740 ohm keeps more of M1's current out of the load and in the mixer
+* load, a triode switch over four poly units, 555 ohm
+* 555 ohm still keeps most of M1's current out of the load and in the mixer,
+* and leaves M1 0.55 V of V_DS at ss and 85 C with the larger current below
 * 100 um: about 120 ohm, still in triode at ss cold
 xpl1 pl1 en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrl10 pl1 lna_p vss sky130_fd_pr__res_high_po w=1.41 l=6.96
 xrl11 pl1 lna_p vss sky130_fd_pr__res_high_po w=1.41 l=6.96
 xrl12 pl1 lna_p vss sky130_fd_pr__res_high_po w=1.41 l=6.96
+xrl13 pl1 lna_p vss sky130_fd_pr__res_high_po w=1.41 l=6.96
 
-* source resistor, five 2 kohm units in parallel
-* 400 ohm puts less noise on x, and M1 at about 0.9 mA keeps 0.59 V of V_DS at ss
+* source resistor, six 2 kohm units in parallel
+* 333 ohm and M1 at about 1.05 mA give the input conductance that S11 needs
+* at ss and 85 C, where g_m is least
 xrx0 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrx1 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrx2 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrx3 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrx4 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
+xrx5 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * COMMON-SOURCE BRANCH
 * M2's channel noise sets the noise figure, so it takes 5.5 mA against a
@@ -304,8 +308,11 @@ xrr6 r6 r7 vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrr7 r7 r8 vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrr8 r8 r9 vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrr9 r9 vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-* 0.75 pF, small enough to charge quickly at wake
-xcg ib_cg vss sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
+* 3.2 pF in two units
+* M1's gate must stay an AC ground. With 0.75 pF it followed x by about a fifth
+* through C_gs, which cost that share of g_m in the input conductance.
+xcg ib_cg vss sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
+xcg1 ib_cg vss sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
 
 * COMMON-SOURCE BIAS REPLICA
 * half an M2 finger, reaching the gate through the coupling resistor
