@@ -62,7 +62,7 @@ datasheet: layout
 	signoff sim signoff/texwur.toml wake --corner tt --samples 0 --at flo=868e6 --out $(DATASHEET_OUT)/wake_868e6
 	signoff sim datasheet/texwur.toml supply --corner tt --samples 0 --at flo=868e6 --out $(DATASHEET_OUT)/supply_868e6
 	signoff sim datasheet/texwur.toml compression --corner tt --samples 0 -j 3 \
-	  --at flo=868e6 --at level=3.56e-3,11.2e-3,20e-3,28.2e-3,39.9e-3,56.4e-3 --out $(DATASHEET_OUT)/compression_868e6
+	  --at flo=868e6 --at level=3.56e-3,11.2e-3,20e-3,28.2e-3,39.9e-3,56.4e-3,70.9e-3,100e-3,141e-3 --out $(DATASHEET_OUT)/compression_868e6
 
 plots:
 	$(PYTHON) -m texwur.plots $(DATASHEET_OUT) build/signoff/texwur doc "$(DATASHEET_LABEL)" "$(SIGNOFF_LABEL)"

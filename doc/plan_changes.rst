@@ -87,7 +87,9 @@ than its width, and lowered the load that M2's noise current sees:
   density, against a replica half a finger wide, and the lna_n load is
   110 ohm (21 poly units and a 470 um hvt switch).
 - The lna_p load is 740 ohm (three units) and R_X 400 ohm (five units), so
-  more of M1's current enters the mixer and R_X puts less noise on x.
+  more of M1's current enters the mixer and R_X puts less noise on x. The
+  match at ss and 85 C later moved them to 555 ohm (four units) and 333 ohm
+  (six units), with C_G at 3.2 pF, for 0.25 dB more noise.
 - C_F is 8 pF (five MIM units) and R_F 3.8 kohm, so 0.95 of v_x reaches M2's
   gate and R_F C_F stays at 30 ns for the wake.
 - Each buffer's R_B is 4.0 kohm with C_B at 10.7 pF, which keeps the

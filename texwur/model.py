@@ -25,6 +25,7 @@ SIGNED = {"gm_cg", "g2_cg", "g3_cg", "gm_cs", "g2_cs", "g3_cs", "k2_buffer", "k3
 STEPS = 128                              # time steps per LO period
 DECIMATION = 4                           # record 32 points per LO period
 SETTLE = 0.3e-6
+IIP3_SETTLE = 1.3e-6                     # the two strong tones' start-up must fall below IM3
 WINDOW = 1e-6
 STOP = SETTLE + WINDOW + 5e-9            # room to start the window on a record point
 JOBS = 1
@@ -34,17 +35,17 @@ REJECT_OFFSET = 20e6
 SMALL_AMPLITUDE = 2e-3
 COMPRESSION_DBM = (-50, -44, -40, -37, -34, -32, -30, -28, -26, -24, -22, -20, -17, -14, -10, -5, 0, 5, 10, 15)
 IIP3_OFFSETS = (52e6, 102e6)
-IIP3_DBM = (-35.0, -30.0, -25.0, -20.0, -15.0)
+IIP3_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0)
 IM3_SLOPE_TOLERANCE = 0.1
 
 
 class Record:
     """A model record: time, port voltage and current, differential I and Q."""
 
-    def __init__(self, time, port_v, port_i, bb_i, bb_q):
+    def __init__(self, time, port_v, port_i, bb_i, bb_q, settle=SETTLE):
         self.time, self.port_v, self.port_i, self.bb_i, self.bb_q = time, port_v, port_i, bb_i, bb_q
 
-        self.start = window_start(time)
+        self.start = window_start(time, settle)
         self.stop = self.start + WINDOW
 
     @property
@@ -52,15 +53,15 @@ class Record:
         return self.bb_i + 1j * self.bb_q
 
 
-def window_start(time):
-    """First record point at or after SETTLE from which a whole window fits in the record.
+def window_start(time, settle=SETTLE):
+    """First record point at or after settle from which a whole window fits in the record.
 
     Starting on a record point makes the window's ends land on points, so
     strong tones leave nothing in a weak bin beside them.
     """
-    later = np.nonzero(time >= SETTLE * (1 - 1e-12))[0]
+    later = np.nonzero(time >= settle * (1 - 1e-12))[0]
     if later.size == 0 or time[later[0]] + WINDOW > time[-1] * (1 + 1e-12):
-        raise MeasurementError(f"the record ends at {time[-1]:g} s, before a {WINDOW:g} s window after {SETTLE:g} s")
+        raise MeasurementError(f"the record ends at {time[-1]:g} s, before a {WINDOW:g} s window after {settle:g} s")
     return time[later[0]]
 
 
@@ -161,20 +162,21 @@ def read_record(path, stop, columns=5):
     return [data[:, k] for k in range(columns)]
 
 
-def run_model(params, tones, folder, name, steps=STEPS):
+def run_model(params, tones, folder, name, steps=STEPS, settle=SETTLE):
     """Run the model with (frequency, open-circuit amplitude) tones and return its Record."""
     if not 1 <= len(tones) <= 2:
         raise MeasurementError("the model takes one or two tones")
     folder = Path(folder)
     binary = compile_model(folder)
     plusargs = {key: repr(value) for key, value in check_parameters(params).items()}
-    plusargs.update(stop=repr(STOP), steps=steps, decimation=steps // 32, tones=len(tones))
+    stop = STOP - SETTLE + settle
+    plusargs.update(stop=repr(stop), steps=steps, decimation=steps // 32, tones=len(tones))
     for k, (freq, amplitude) in enumerate(tones):
         plusargs[f"tone{k}_freq"] = repr(float(freq))
         plusargs[f"tone{k}_amp"] = repr(float(amplitude))
     record = folder / f"{name}.txt"
     simulate(binary, plusargs, record, folder / f"{name}.log")
-    return Record(*read_record(record, STOP))
+    return Record(*read_record(record, stop), settle=settle)
 
 
 def run_bank(flo, r_lna, r_bank, c_bb, tones, folder, name, steps=STEPS):
@@ -364,7 +366,7 @@ def figures(params, folder, jobs=JOBS, steps=STEPS):
     records = parallel(jobs, [
         lambda amplitude=amplitude, level=level: run_model(
             params, [(flo + IIP3_OFFSETS[0], amplitude), (flo + IIP3_OFFSETS[1], amplitude)],
-            folder, f"iip3_{level:+g}dBm", steps)
+            folder, f"iip3_{level:+g}dBm", steps, IIP3_SETTLE)
         for amplitude, level in zip(amplitudes, IIP3_DBM)])
     result.update(two_tone_iip3(records, amplitudes, flo, result["model_gain_db"]))
     return result

@@ -73,11 +73,11 @@ kit's model (2 fF/um^2 on the drawn size plus 0.15 um).
      - 28.09
      - 8.0 pF
    * - C_G
-     - 1 cap_mim_m3_1
-     - 19.21
-     - 0.75 pF
+     - 2 cap_mim_m3_1
+     - 28.09
+     - 3.2 pF
 
-That makes 222 MIM devices. Both decks accept the stacked pairs, so no
+That makes 223 MIM devices. Both decks accept the stacked pairs, so no
 capacitor fell back to a single plate. The m3_2 unit is mirrored over the
 m3_1 unit, so that the two contact strips land on opposite sides. The m3_1
 unit is drawn with ``end_spacing 1.4``, because its contact strip (metal 4 on
@@ -108,9 +108,9 @@ back into one device each.
    * - Common-gate load switch
      - 20 fingers, 5 um each (100 um)
    * - Common-gate load poly
-     - 3 units
+     - 4 units
    * - R_X
-     - 5 units
+     - 6 units
    * - R_F
      - 1 unit, 0.69 um by 7.1 um
 

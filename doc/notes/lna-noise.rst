@@ -99,6 +99,10 @@ Design decisions
   and S11 by 0.1 dB at ff, 868 MHz, in the .noise deck of bench nf run alone
   with an AC analysis of the port admittance added, so we took no extra
   charge at wake.
+
+  The match at ss and 85 C later took C_G to 3.2 pF, R_X to six units
+  (333 ohm) and the CG load to four units (555 ohm), which raised the
+  estimate by about 0.25 dB (see the note on S11 at ss and 85 C).
 - **R_B 4.0 kohm, C_B 10.7 pF.** The buffer's own R_B noise falls against
   the gain. The baseband pole stays at 3.4 MHz.
 - **Not done.** A regular-threshold M2 is the better device (gamma 1.1 to

@@ -25,7 +25,7 @@ Blocks
    * - ``texwur_mixer``
      - C_couple from each LNA output to sw_p and sw_n (c_sw to ground), eight switches of R_mixer, C_mx at i_p, i_n, q_p and q_n
    * - ``texwur_buffer``
-     - input resistance r_buffer to AC ground, current gain k_buffer, output pole R_B with C_B + c_load
+     - input resistance r_buffer to AC ground, current gain k_buffer with its polynomial and its clip at the bias current, output pole R_B with C_B + c_load
    * - ``texwur``
      - the top level that wires the blocks
    * - ``texwur_tb``
@@ -41,8 +41,14 @@ The equations are those of the circuit:
 - The mixer's map is that of the circuit. sw_p reaches i_p, q_n, i_n and q_p
   on phases 0 to 3, and sw_n the opposite output, so a tone above the LO
   comes out at a positive frequency of I + jQ.
-- A buffer's output is v_out with (C_B + c_load) dv_out/dt = k_buffer*v_in/r_buffer - v_out/R_B,
-  so current into its input raises its output.
+- A buffer takes i = v_in/r_buffer into its input and gives
+  p = k_buffer*i + k2_buffer*i^2 + k3_buffer*i^3 to its load, clipped at its
+  bias current by i_out = p/(1 + (p/i_buffer)^8)^(1/8). Its output is v_out
+  with (C_B + c_load) dv_out/dt = i_out - v_out/R_B, so current into its
+  input raises its output. The eighth-power knee bends the current by less
+  than 0.5 % up to 70 % of i_buffer, where the buffer's own dc sweep is
+  still close to its cubic, and clips it beyond, where the device's drain
+  current runs out.
 - Real ports carry no current, so the 50 ohm source is passed into the LNA
   as its open-circuit voltage and its resistance. The port voltage and the
   current into rf_in come back out for the record.
@@ -81,9 +87,8 @@ current (v + 50*i). Each run carries one tone unless stated.
   ``model_rejection_db`` is the wanted gain less the larger of the two.
 - ``model_p1db_dbm`` is the available source power A^2/(8*50) at which the
   gain at f_LO + 2 MHz has fallen 1 dB below ``model_gain_db``. The sweep
-  runs through -20, -12, -8, -5, -3, -1, 1, 3 up to 15 dBm, stops once it is
-  past the point, and interpolates in dB. A sweep that never compresses
-  fails.
+  runs from -50 dBm upwards in steps of 2 to 6 dB, stops once it is past the
+  point, and interpolates in dB. A sweep that never compresses fails.
 - ``oob_iip3_dbm`` uses two equal tones at f_LO + 52 MHz and f_LO + 102 MHz.
   The specification's tones sit at f_LO + 50 and 100 MHz with the product at
   f_LO, but the IF of that product would be DC, where the baseband's own
@@ -91,10 +96,14 @@ current (v + 50*i). Each run carries one tone unless stated.
   so 2*f1 - f2 lands at f_LO + 2 MHz, a 2 MHz IF. The bin of I + jQ there is
   referred to the input through ``model_gain_db``, and
   IIP3 = P_in + (P_in - P_im3)/2 per tone in available power. The runs are
-  at -10 and -5 dBm per tone, and IM3 must grow 3 dB per dB between them
-  within 0.1 dB. The figure is taken at -10 dBm. Two-tone runs at -25 and
-  -20 dBm (``run_model`` and ``two_tone_iip3``) read a slope of 2.89, because the decaying start-up transient of the two
-  strong tones still reaches the weak 2 MHz bin.
+  at -40, -35, -30, -25 and -20 dBm per tone, each with 1.3 us of settling
+  before its window, because the decaying start-up of the two strong tones
+  otherwise reaches the weak 2 MHz bin (with 0.3 us, IM3 grew 4.6 dB per dB
+  between -35 and -30 dBm on the block parameters of the lna as matched at
+  ss and 85 C). The figure is taken at the lower level of the first
+  neighbouring pair between which IM3 grows 3 dB per dB within 0.1 dB, and
+  the bench fails if no pair does. At the highest levels the buffers clip on
+  the blockers' baseband current.
 - ``gain_sweep(params, offsets, folder)`` gives the gain to I + jQ for one
   tone at each offset from f_LO, read at the signed offset.
 
@@ -103,7 +112,7 @@ Parameters
 
 A parameter set is one JSON object with exactly the keys of
 ``tests/cases/model_params_example.json``, in SI units. A missing, unknown,
-non-finite or non-positive value is refused. The six polynomial
+non-finite or non-positive value is refused. The eight polynomial
 coefficients may take either sign. f_LO must be a whole number of MHz, so
 the window stays coherent.
 
@@ -129,20 +138,19 @@ From ``python3 -m texwur.model tests/cases/model_params_example.json build/model
    * - model_gain_p20_db
      - 4.66 dB
    * - model_gain_m20_db
-     - 6.23 dB
+     - 6.22 dB
    * - model_rejection_db
      - 16.64 dB
    * - model_p1db_dbm
-     - 0.64 dBm
+     - -25.0 dBm
    * - oob_iip3_dbm
-     - 18.88 dBm (IM3 slope 2.997)
+     - -3.2 dBm (at -35 dBm per tone, IM3 slope 3.00)
 
-The image of the wanted tone (its bin at -2 MHz of I + jQ) sits at
--58.8 dB, 81.6 dB below the wanted bin.
+The example's buffer cubic (k3_buffer = -2e7 per A^2) is far stronger than
+the buffers' own, which sets both of the last two figures.
 
-The full figure set is 13 runs (3 single tones, 8 compression levels and 2
-two-tone runs). It took 36.4 CPU-seconds (21.9 s on two cores), about 2.8
-CPU-seconds a run. At T_LO/256 it took 63.3 CPU-seconds.
+The full figure set took 73.4 CPU-seconds in one process, about 2.8
+CPU-seconds a run.
 
 Four-path filter check
 ----------------------
