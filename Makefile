@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RESULTS := signoff/texwur.toml:build/signoff/texwur/spec/values.csv signoff/lna.toml:build/signoff/lna/spec/values.csv
 
 .PHONY: setup layout rx test pytest signoff pending readme mutants crossings datasheet plots results
 
@@ -28,9 +27,19 @@ signoff:
 crossings: layout
 	$(MAKE) -f crossings/Makefile crossings-lo crossings-chain
 
-# README results table, from the values of the last signoff run
+# doc/results.csv from the last signoff run and the crossing runs, then the README's table from it
+CROSSING_VALUES := $(wildcard build/crossings/runs/*/spec/values.csv)
+RESULTS_RUN ?= signoff run at $(shell git rev-parse --short HEAD)
+CROSSINGS_RUN ?= make crossings at $(shell git rev-parse --short HEAD)
+
+results:
+	$(PYTHON) -m texwur.results summary doc/results.csv \
+	  signoff/texwur.toml:build/signoff/texwur/spec/values.csv:"$(RESULTS_RUN)" \
+	  signoff/lna.toml:build/signoff/lna/spec/values.csv:"$(RESULTS_RUN)" \
+	  $(foreach v,$(CROSSING_VALUES),$(if $(findstring front_,$(v)),signoff/lna.toml,signoff/texwur.toml):$(v):"$(CROSSINGS_RUN)")
+
 readme:
-	$(PYTHON) -m texwur.results readme $(RESULTS)
+	$(PYTHON) -m texwur.results readme doc/results.csv
 
 # breaks of the measurement code that the tests must catch
 mutants:
