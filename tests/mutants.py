@@ -23,6 +23,19 @@ MUTATIONS = [
     ("texwur/measure.py", "        if value < 0.5 * largest or abs(value - amplitude) > tolerance * amplitude:\n", "        if False:\n"),
     ("texwur/benches.py", "    complete(time, tstop)\n    start, stop = time[0]", "    start, stop = time[0]"),
     ("texwur/benches.py", '"s11_db": measure.s11_db(time, port_v, port_i,', '"s11_db": measure.s11_db(time, port_v, -port_i,'),
+    ("texwur/blocks.py", '"c_x": y[0, 0].imag / omega,', '"c_x": y[0, 0].imag / omega / 2,'),
+    ("texwur/blocks.py", '"gm_cg": signed_real(-y[1, 0]),', '"gm_cg": signed_real(y[1, 0]),'),
+    ("texwur/blocks.py", "r_bank, reactance = z_rf.real, z_if.imag", "r_bank, reactance = z_rf.real / 2, z_if.imag"),
+    ("texwur/blocks.py", "if r_bank <= 0 or reactance >= 0:", "if r_bank <= 0:"),
+    ("texwur/blocks.py", "g3 = third / (3 * a * a * b.conjugate())", "g3 = third / (6 * a * a * b.conjugate())"),
+    ("texwur/blocks.py", "    if min(abs(a), abs(b)) < 0.5 * max(abs(a), abs(b)):\n", "    if False:\n"),
+    ("texwur/blocks.py", "change = -(load_current - bias)", "change = (load_current - bias)"),
+    ("texwur/blocks.py", '/ DRIVE_CURRENT\n', '/ (2 * DRIVE_CURRENT)\n'),
+    ("texwur/datasheet.py", "    if len(probes) != len(BLOCKS):\n", "    if False:\n"),
+    ("texwur/plots.py", "above = np.nonzero(drop >= 1.0)[0]", "above = np.nonzero(drop >= 0.5)[0]"),
+    ("texwur/results.py", "        pick = worst(row, records)\n        typical", "        pick = records[0]\n        typical"),
+    ("texwur/model.py", "return tone_dbm + (tone_dbm - im3_dbm) / 2", "return tone_dbm + (tone_dbm - im3_dbm) / 4"),
+    ("texwur/model.py", "    if abs(slope - 3) > tolerance:\n", "    if False:\n"),
 ]
 
 

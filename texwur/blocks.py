@@ -91,7 +91,7 @@ def ac_control(vectors, frequencies):
     lines = [".control", "set num_threads=1", "set numdgt=12", "op",
              "print v(xmixm.sw_p) v(ipm) > blocks_dc.txt",
              f"dc iinji {-BUFFER_SWEEP:g} {BUFFER_SWEEP + step / 2:g} {step:g}",
-             "wrdata blocks_buffer.txt v(bbipi) v(xcbipi.top)"]
+             "wrdata blocks_buffer.txt v(bbipi) v(vdd)"]
     for label, frequency in frequencies.items():
         lines.append(f"ac lin 1 {frequency:.9g} {frequency:.9g}")
         names = []
@@ -242,7 +242,7 @@ def buffer_polynomial(injected, load_current, k_buffer):
     """Second- and third-order terms of a buffer's output current against the current into its input, and its bias.
 
     Current into the input takes its share out of the device, and so out of
-    R_B, which raises the output. The fit is a cubic over the dc sweep, in
+    its load, which raises the output. The fit is a cubic over the dc sweep, in
     the output current's change, with the linear term left to the ac
     measurement. The bias current in R_B is where the output clips.
     """
@@ -272,8 +272,10 @@ def parameters(folder, header, netlist, flo, f_if):
     found.update(lna)
     found.update(bank(rf, low, omega_rf, omega_if))
     found.update(mixer_parameters(dc, rf, low, omega_rf, omega_if))
-    injected, (out, top) = measure.read_wrdata(folder / "blocks_buffer.txt", 2)
-    found["k2_buffer"], found["k3_buffer"], found["i_buffer"] = buffer_polynomial(injected, (top - out) / found["r_b"], found["k_buffer"])
+    # R_B and the load switch together make r_b, from vdd to the output
+    injected, (out, supply) = measure.read_wrdata(folder / "blocks_buffer.txt", 2)
+    found["k2_buffer"], found["k3_buffer"], found["i_buffer"] = buffer_polynomial(
+        injected, (supply - out) / found["r_b"], found["k_buffer"])
 
     # The lna alone starts from its operating point, so its coupling networks
     # settle within 0.1 us.

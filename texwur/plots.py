@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 from texwur import measure  # noqa: E402
 
 SIZE = (5.6, 3.4)
+WAKE_ENABLE = 100e-9  # en rises here in the wake deck
 DPI = 110
 
 
@@ -84,21 +85,19 @@ def s11_against_frequency(path, sweeps, run):
     save(figure, path)
 
 
-def wake_transient(path, record, f_if, enable_time, run):
-    """Envelope of the I + jQ baseband after enable rises."""
+def wake_transient(path, record, enable_time, wake_ns, run):
+    """|I + jQ| after enable rises, with the 1 dB band about its settled value and the bench's wake time."""
     time, (ip, in_, qp, qn, enable) = measure.read_wrdata(record, 5)
-    baseband = (ip - in_) + 1j * (qp - qn)
-    period = 1 / f_if
-    # the envelope over a sliding IF period takes out the image and the ripple
-    step = np.median(np.diff(time))
-    grid = np.arange(time[0], time[-1], step)
-    values = np.interp(grid, time, baseband.real) + 1j * np.interp(grid, time, baseband.imag)
-    width = max(1, int(round(period / step)))
-    envelope = np.abs(np.convolve(values * np.exp(-2j * np.pi * f_if * grid), np.ones(width) / width, "same"))
+    envelope = np.abs((ip - in_) + 1j * (qp - qn))
+    settled = float(np.mean(envelope[time >= time[-1] - 0.5e-6]))
+    after = (time - enable_time) * 1e9
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot((grid - enable_time) * 1e9, envelope * 1e3, label="|I + jQ| at 2 MHz, averaged over one IF period")
-    axes.plot((time - enable_time) * 1e9, np.interp(time, time, enable) * 10, label="en (scaled)")
+    axes.plot(after, envelope * 1e3, linewidth=0.8, label="|I + jQ|")
+    axes.axhspan(settled * 10 ** (-1 / 20) * 1e3, settled * 10 ** (1 / 20) * 1e3, color="C2", alpha=0.2,
+                 label="1 dB about the settled value")
+    axes.axvline(wake_ns, color="C3", linewidth=0.8, label=f"wake {wake_ns:.0f} ns")
     axes.axvline(1000, color="k", linestyle="--", linewidth=0.8, label="1 us limit")
+    axes.set_xlim(-100, after[-1])
     axes.set_xlabel("time after en rises (ns)")
     axes.set_ylabel("mV")
     axes.set_title(run, fontsize=8)
@@ -124,11 +123,12 @@ def noise_terms(path, terms, run):
     save(figure, path)
 
 
-def compression(path, levels, gains, p1db, run):
+def compression(path, levels, gains, p1db, model_p1db, run):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(levels, gains, "o-", label="transistors")
-    axes.axvline(p1db, color="k", linestyle="--", linewidth=0.8, label=f"P1dB {p1db:.1f} dBm")
-    axes.set_xlabel("available source power per tone (dBm)")
+    axes.axvline(p1db, color="C0", linestyle="--", linewidth=0.8, label=f"P1dB {p1db:.1f} dBm, transistors")
+    axes.axvline(model_p1db, color="C1", linestyle=":", linewidth=0.8, label=f"P1dB {model_p1db:.1f} dBm, model")
+    axes.set_xlabel("available source power, tone at f_LO + 2 MHz (dBm)")
     axes.set_ylabel("gain (dB)")
     axes.set_title(run, fontsize=8)
     axes.grid(True, alpha=0.3)
@@ -179,15 +179,16 @@ def main(argv):
     s11_against_frequency(out / "s11-frequency.png", s11, f"{label}: tt, extracted lna")
 
     wake_folder = one("spec/wake/tt_*", runs / "wake_868e6")
-    f_if, = (measure.read_printed(wake_folder / "stimulus.txt", ["f_if"])["f_if"],)
-    wake_transient(out / "wake.png", wake_folder / "wake.txt", f_if, 100e-9, f"{label}: tt, 868 MHz")
+    wake_ns = read_figures(wake_folder / "post.log")["wake_ns"]
+    wake_transient(out / "wake.png", wake_folder / "wake.txt", WAKE_ENABLE, wake_ns, f"{label}: tt, 868 MHz")
 
     levels, gains = [], []
     for log in sorted((runs / "compression_868e6").glob("spec/compression/tt_*/post.log")):
         figures = read_figures(log)
         levels.append(figures["level_dbm"])
         gains.append(figures["gain_db"])
-    compression(out / "compression.png", levels, gains, p1db(levels, gains), f"{label}: tt, 868 MHz")
+    model_p1db = read_figures(one("spec/model/tt_*/command.log", runs / "model_868e6"))["model_p1db_dbm"]
+    compression(out / "compression.png", levels, gains, p1db(levels, gains), model_p1db, f"{label}: tt, 868 MHz")
 
     terms = {}
     for log in sorted(signoff_dir.glob("spec/nf/*/command.log")):
