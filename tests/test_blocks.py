@@ -214,3 +214,26 @@ def test_buffer_polynomial_needs_the_ac_gain_and_both_signs():
     # a bias below the sweep's swing
     with pytest.raises(MeasurementError):
         blocks.buffer_polynomial(injected, 30e-6 - 0.9 * injected, 0.9)
+
+
+# MODEL BENCH
+
+def fake_model(monkeypatch, stdout, code=0):
+    import subprocess
+    from texwur import modelbench
+    monkeypatch.setattr(modelbench.subprocess, "run",
+                        lambda *a, **k: subprocess.CompletedProcess(a, code, stdout=stdout, stderr=""))
+    return modelbench
+
+
+def test_model_figures_are_read_from_the_model_command(tmp_path, monkeypatch):
+    modelbench = fake_model(monkeypatch, "model_gain_db = 25.38\noob_iip3_dbm = 15.3\n")
+    assert modelbench.model_figures(tmp_path / "p.json", tmp_path) == {"model_gain_db": 25.38, "oob_iip3_dbm": 15.3}
+
+
+@pytest.mark.parametrize("stdout, code", [("model_gain_db = 25.38\n", 0), ("model_gain_db = 25.38\nwarning\n", 0),
+                                          ("model_gain_db = 25.38\noob_iip3_dbm = 15.3\n", 1)])
+def test_model_figures_that_are_missing_garbled_or_failed_fail(tmp_path, monkeypatch, stdout, code):
+    modelbench = fake_model(monkeypatch, stdout, code)
+    with pytest.raises(MeasurementError):
+        modelbench.model_figures(tmp_path / "p.json", tmp_path)

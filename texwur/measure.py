@@ -369,13 +369,8 @@ def least_dead_time(time, phases, level, start, min_pairs=100):
     return float(min(pair.min() for pair in dead_times(time, phases, level, start, min_pairs)))
 
 
-def read_printed(path, names):
-    """Values that an ngspice 'print ... > file' wrote as 'name = value' lines."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+def parse_printed(text, source):
+    """Every 'name = value' line of a text, which must hold nothing else but blank lines."""
     values = {}
     for line in text.splitlines():
         if not line.strip():
@@ -386,7 +381,18 @@ def read_printed(path, names):
                 raise ValueError
             values[name.strip()] = float(value)
         except ValueError:
-            raise MeasurementError(f"{path}: cannot read the line {line!r}") from None
+            raise MeasurementError(f"{source}: cannot read the line {line!r}") from None
+    return values
+
+
+def read_printed(path, names):
+    """Values that an ngspice 'print ... > file' wrote as 'name = value' lines."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    values = parse_printed(text, path)
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasurementError(f"{path}: no value for {', '.join(missing)}")

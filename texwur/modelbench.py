@@ -23,15 +23,7 @@ def model_figures(params_path, folder):
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise measure.MeasurementError(f"the model failed, see {folder / 'model.log'}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sign, value = line.partition("=")
-        try:
-            if not sign:
-                raise ValueError
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise measure.MeasurementError(f"the model printed {line!r}") from None
+    figures = measure.parse_printed(result.stdout, "the model's output")
     missing = [n for n in ("model_gain_db", "oob_iip3_dbm") if n not in figures]
     if missing:
         raise measure.MeasurementError(f"the model printed no {', '.join(missing)}")
