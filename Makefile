@@ -28,7 +28,8 @@ crossings: layout
 	$(MAKE) -f crossings/Makefile crossings-lo crossings-chain
 
 # doc/results.csv from the last signoff run and the crossing runs, then the README's table from it
-CROSSING_VALUES := $(wildcard build/crossings/runs/*/spec/values.csv)
+# the lo_clock runs judge no row, so their values files are empty
+CROSSING_VALUES := $(foreach v,$(wildcard build/crossings/runs/*/spec/values.csv),$(if $(findstring lo_clock_,$(v)),,$(v)))
 RESULTS_RUN ?= signoff run at $(shell git rev-parse --short HEAD)
 CROSSINGS_RUN ?= make crossings at $(shell git rev-parse --short HEAD)
 

@@ -1,9 +1,10 @@
 Simulation time
 ===============
 
-The specification aims CI at 30 minutes. The last CI run, with the lna
-simulated from signoff's own extraction, took about twice that, and the aim
-is on the pending list.
+The specification aims CI at 30 minutes. With the lna simulated from
+signoff's own extraction a CI run took about twice that. With the merged
+extraction the CI run of ddeb77e took 23.6 minutes, the model bench and its
+fault included.
 
 - Magic extracts every finger of the lna's transistors as a device of its
   own, so the lna's 12 MOS instances of the schematic become 316 MOS
@@ -64,6 +65,16 @@ is on the pending list.
      - clean clone of a3fa553, HOME set to a new folder, 8 cores; two
        crossing runs shared the machine for most of it. The chain's spec
        check took 3212 s of it.
+   * - whole CI run (``.ci/run``)
+     - 23.6 min, 125 CPU-min
+     - clean clone of ddeb77e with the merged extraction, the model bench
+       and the cb_load fault, HOME set to a new folder, 8 cores; the
+       crossing runs and two model bench runs shared the machine for part
+       of it. The chain's spec check took 1048 s and its faults 241 s.
+   * - model bench, tt, 868 MHz
+     - about 6 CPU-min
+     - a chain transient, the block decks (about 45 CPU-s) and the model
+       (about 90 CPU-s for 21 Icarus runs)
 
 The rx runs (21 a CI run with the mismatch samples) and the nf runs (six,
 each two chain transients and a .noise) are most of the cost.

@@ -117,7 +117,7 @@ Further figures
 These figures carry no limit of the specification. Each names the run that
 made it. "make datasheet at d5951dd" is ``make datasheet`` on that commit,
 whose circuits and benches are those of the CI run below, and its model runs
-were made at 52cb751, whose model is the same.
+were made at ddeb77e, the commit of that CI run.
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -148,6 +148,29 @@ zero-volt probe (tt, 1.8 V, make datasheet at d5951dd):
      - 21.14
 
 The mixer draws no supply current. The clock sources and ibias are left out.
+
+Baseband DC and common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rx bench prints the mean of each differential output and the common
+mode of the four outputs over its window (CI run of ddeb77e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Differential DC offset, I and Q, eight mismatch samples (tt, 868 MHz)
+     - I from -23.0 to +7.6 mV (sigma 12.3 mV), Q from -23.7 to +19.6 mV (sigma 13.3 mV)
+   * - Differential DC offset without mismatch
+     - within 3.4 mV at every corner (-3.3 mV on I at ss, 868 MHz)
+   * - Output common mode
+     - 1.08 V (ss) to 1.35 V (ff), 1.21 V at tt, 1.02 V at ss and 85 C
+
+Each output sits about 0.6 V below vdd, set by its R_B and its buffer's
+bias current, so a 1 % mismatch of either moves the differential output by
+about 6 mV. The OOK detector should take the baseband through a coupling
+capacitor or cancel its offset.
 
 Gain, match and rejection against offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -230,19 +253,26 @@ Compression and intermodulation
      - Model
    * - In-band P1dB, tone at f_LO + 2 MHz, 868 MHz
      - -19.5 dBm
-     - -20.1 dBm
+     - -19.9 dBm
+   * - Gain at f_LO + 20 MHz, 868 MHz
+     - 8.78 dB
+     - 6.81 dB
+   * - Gain at f_LO - 20 MHz, 868 MHz
+     - 9.11 dB
+     - 8.23 dB
    * - Out-of-band IIP3, tones at f_LO + 52 and + 102 MHz, 868 MHz
      - not simulated
      - +15.3 dBm
    * - Out-of-band IIP3, 433 MHz
      - not simulated
-     - +14.0 dBm
+     - +13.9 dBm
 
 The transistors' compression point comes from nine runs of the compression
-bench at tt (make datasheet at d5951dd). The chain compresses where each
-buffer's signal current approaches its 149 uA bias, at about 0.65 V of
+bench at tt (make datasheet at d5951dd), and their gains at +/- 20 MHz from
+the rx bench at tt in the CI run of ddeb77e. The chain compresses where each
+buffer's signal current approaches its 153 uA bias, at about 0.65 V of
 swing on each output. The model's figures come from the model bench at tt
-(make datasheet, model at 52cb751). Its out-of-band IIP3 is taken with the
+(make datasheet, model at ddeb77e). Its out-of-band IIP3 is taken with the
 tones 2 MHz above the specification's f_LO + 50 and + 100 MHz, so that the
 third-order product falls at a 2 MHz IF rather than at DC. The blockers'
 own baseband current clips the model's buffers from about -20 dBm per tone,
@@ -283,8 +313,8 @@ domain behind the header (tt, 868 MHz, make datasheet at d5951dd):
      -
      - 10.5
 
-The ideal-supply figures are the sweep bench's at +2 MHz for S11 and gain,
-and the rx bench's for rejection and power, at the same corner.
+The ideal-supply figures are the rx bench's at the same corner in the CI run
+of ddeb77e.
 
 Real-number model
 -----------------
@@ -296,7 +326,7 @@ corner: an ac deck of the lna (three excitations give its admittance at X,
 lna_p and lna_n, and a fourth with one bank phase held on gives R_bank and
 C_BB), a two-tone transient of the lna at f_LO + 52 and + 102 MHz for the
 branches' second- and third-order terms, and an ac and dc deck of the mixer
-with its buffers. At tt, 868 MHz (make datasheet, model at 52cb751):
+with its buffers. At tt, 868 MHz (make datasheet, model at ddeb77e):
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +346,7 @@ with its buffers. At tt, 868 MHz (make datasheet, model at 52cb751):
    * - Mixer: C_couple, c_sw, R_mixer, C_mx
      - 10.1 pF, 0.24 pF, 15.3 ohm, 21.0 pF
    * - Buffer: r_in, k, bias current
-     - 320 ohm, 0.906, 149 uA
+     - 320 ohm, 0.906, 153 uA
    * - R_B, C_B
      - 3879 ohm, 10.5 pF
 
@@ -352,7 +382,7 @@ runs that its title names.
 
 .. figure:: wake.png
 
-   The baseband's magnitude |I + jQ| after ``en`` rises at tt, 868 MHz. The
+   The baseband's magnitude ``|I + jQ|`` after ``en`` rises at tt, 868 MHz. The
    wake bench takes its time from the same record with the fitted image and
    offset removed, which leaves out the ripple seen here.
 
@@ -372,3 +402,16 @@ Logic
 texwur has no synthesized logic. The LO path (divider, phase gating and
 drivers) is built from transistors as the specification asks, so the kit's
 OpenROAD flow and an Icarus reset test have nothing to judge.
+
+Verification
+------------
+
+CI (``.ci/run``) runs the tests, draws the lna and runs ``signoff run`` on
+the chain and on the lna alone: every row at tt, ss and ff, the mismatch
+samples, DRC and LVS of the lna, and the three planted faults. The CI run
+of ddeb77e on a clean clone ended SIGNOFF PASS for both in 23.6 minutes.
+The crossings, the curves above and the supply case are runs outside CI,
+named where they are used. We did not simulate the out-of-band IIP3 on
+transistors, mismatch beyond the eight samples at tt, or the chain with the
+mixer and buffers drawn, which stay schematics with estimated bottom plates
+and wire loads.

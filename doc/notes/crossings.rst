@@ -42,11 +42,11 @@ the opposite process corners and the clock variants.
 Chain and lna
 -------------
 
-One run each, ``make crossings`` on the netlists of commit a3fa553 (rx with
-``--samples 0`` at 868 MHz, front at 433 and 868 MHz). The rows
-s11_slow_hot (at 85 C) were added while the runs went on, so the later
-corners were also run at 85 C, and ss_rc_low at 85 C is given as its own
-line.
+One run each, ``make crossings`` at d5951dd, after the lna was matched at
+ss and 85 C and with the lna simulated from its merged extraction (rx with
+``--samples 0`` at 868 MHz, front at 433 and 868 MHz). The row s11_slow_hot
+adds a run at 85 C to every corner, so ss_rc_low at 85 C is given as its
+own line. The other corners are at 85 C already or gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -55,47 +55,46 @@ line.
      - rx S11 (dB)
      - rx gain (dB)
      - rx rejection (dB)
+     - rx power (mW)
      - front S11 at 433 / 868 MHz (dB)
    * - ss_hot
-     - -7.74 (missed)
-     - 25.6
-     - 17.2
-     - -9.45 / -7.84 (missed)
-   * - ff_hot_low
-     - -8.62
-     - 24.2
-     - 15.2
-     - -9.97 / -8.49
-   * - ss_rc_low
-     - -8.63
-     - 25.7
-     - 15.1
-     - -10.26 / -8.84
-   * - ss_rc_low at 85 C
-     - -8.17
-     - 23.7
-     - 14.7
-     - -8.37 at 868 MHz
-   * - ff_rc_high
-     - -8.23
-     - 26.5
+     - -8.82
+     - 25.3
+     - 17.1
      - 18.6
-     - -9.68 / -8.06
+     - -10.46 / -8.87
+   * - ff_hot_low
+     - -9.42
+     - 23.8
+     - 14.9
+     - 19.5
+     - -10.50 / -9.33
+   * - ss_rc_low
+     - -9.11
+     - 25.2
+     - 14.7
+     - 19.0
+     - -9.89 / -9.11
+   * - ss_rc_low at 85 C
+     - -9.24
+     - 23.3
+     - 14.5
+     - 19.0
+     - -9.33 at 868 MHz
+   * - ff_rc_high
+     - -9.06
+     - 26.1
+     - 18.3
+     - 23.4
+     - -10.39 / -8.93
 
-S11 at 868 MHz misses the -8 dB limit at ss, 1.7 V and 85 C, in the chain
-and in the lna alone. The port admittance there is 14.9 mS + j14.7 mS: the
-input conductance falls when hot, and the capacitance at x (M2's gate
-through C_F with its Miller part, M1's source, the bank switches and the
-wiring) adds about 2.7 pF. Raising the conductance by about 5 mS would give
-about -9.2 dB. We keep the case as the row s11_slow_hot in both
-configurations, and it stands on the pending list with its figure. No mend
-was tried yet.
-
-Every other row of the rx bench held at every crossing. S11 at 868 MHz is
-also thin at ff, 1.9 V, 85 C with R and C high: -8.23 dB in the chain and
--8.06 dB in the lna alone. The ff_rc_high figures were read by the post
-scripts from the runs' folders, since the target was still running the
-extra 85 C case when this note was written.
+Every row of the rx and front benches held at every crossing. The first
+runs of this note, on the lna before its match (a3fa553), missed S11 at
+ss and 85 C with -7.74 dB in the chain and -7.84 dB in the lna alone. The
+note on S11 at ss and 85 C gives the mend, which we keep as the row
+s11_slow_hot in both configurations. The thinnest S11 is now -8.82 dB at
+ss_hot in the chain. Power at ff with R and C high reaches 23.4 mW, close
+to the 24 mW that the specification sets at tt.
 
 LO path
 -------
@@ -103,7 +102,9 @@ LO path
 The lo bench at every crossing, and the lo_clock deck with clk_n 10 ps late
 or early and with 48 or 52 % clock duty, at 400 and 900 MHz, had no failing
 cycle. Least dead time at each switch's turn-on voltage and pulse widths at
-vdd/2, from the same ``make crossings``:
+vdd/2, from ``make crossings`` at a3fa553 (the LO path is unchanged since;
+the run at d5951dd gave no failure, the same widths within 0.01 %, and dead
+times up to 1 ps shorter, so ff with clk_n skewed reads 17.4 ps at 400 MHz):
 
 .. list-table::
    :header-rows: 1

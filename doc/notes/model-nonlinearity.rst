@@ -30,8 +30,8 @@ Fix
   sweep), so the out-of-band IM3 grew 4 dB per dB at -30 dBm. The clip is now
   x/(1 + x^8)^(1/8), which stays within 0.5 % of straight up to 70 % of the
   bias.
-- With that, the model's 1 dB point is -20.1 dBm against the transistors'
-  -19.5 dBm (model bench at 52cb751).
+- With that, the model's 1 dB point is -19.9 dBm against the transistors'
+  -19.5 dBm (model bench at ddeb77e).
 
 The IIP3 runs also failed once the lna was matched at ss and 85 C: IM3 grew
 4.6 dB per dB between -35 and -30 dBm. The decaying start-up of the two
