@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +31,7 @@ def bias(tag):
             f"rref{tag} ibias{tag} 0 1meg\n")
 
 
-def lna_copy(tag, source=0, drive_p=0, drive_n=0, bank_on=False, tones=""):
+def lna_copy(tag, source=0, drive_p=0, drive_n=0, bank_on=False, tones=("", "")):
     """The lna with its own bias; a 50 ohm source at rf_in and a probe and driver at each output.
 
     Each output reaches a 1 uF capacitor through a zero-volt probe, and the
@@ -41,8 +40,9 @@ def lna_copy(tag, source=0, drive_p=0, drive_n=0, bank_on=False, tones=""):
     """
     phase0 = "vdd" if bank_on else "0"
     return (bias(tag)
-            + f"vsrc{tag} src{tag} 0 dc 0 ac {source} {tones}\n"
-            f"rsrc{tag} src{tag} port{tag} 50\n"
+            + f"vsrc{tag} src{tag} 0 dc 0 ac {source} {tones[0]}\n"
+            f"vsrc2{tag} src2{tag} src{tag} 0 {tones[1]}\n"
+            f"rsrc{tag} src2{tag} port{tag} 50\n"
             f"vport{tag} port{tag} rf{tag} 0\n"
             f"xlna{tag} rf{tag} lp{tag} ln{tag} {phase0} 0 0 0 ib_cg{tag} ib_cs{tag} en_l{tag} vdd 0 lna\n"
             f"vfp{tag} lp{tag} fp{tag} 0\n"
@@ -126,8 +126,7 @@ def two_tone_window(flo, least=0.2e-6):
 def two_tone_deck(header, netlist, flo, settle, window):
     f1, f2 = (flo + offset for offset in TWO_TONE)
     tones = (f"sin(0 {TWO_TONE_AMPLITUDE:g} {f1:.9g})", f"sin(0 {TWO_TONE_AMPLITUDE:g} {f2:.9g})")
-    body = lna_copy("t", tones=tones[0]).replace("rsrct srct portt 50", "vsrc2t src2t srct 0 " + tones[1]
-                                                 + "\nrsrct src2t portt 50")
+    body = lna_copy("t", tones=tones)
     return (f"texwur lna two-tone intermodulation at an out-of-band offset\n.include {header}\n.include {netlist}\n"
             f"{stimulus_parameters()}\nvdd vdd 0 {{vdd}}\nven en 0 {{vdd}}\n{body}"
             ".save v(xlnat.x) i(vfpt) i(vfnt)\n"

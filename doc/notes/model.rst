@@ -82,6 +82,9 @@ source's open-circuit amplitude, which is found from the port voltage and
 current (v + 50*i). Each run carries one tone unless stated.
 
 - ``model_gain_db`` is the amplitude of I at 2 MHz for a 2 mV tone at f_LO + 2 MHz.
+  A least-squares fit of a 2 MHz sine and of the source's tone to one such
+  record, with the block parameters of the model bench at tt, 868 MHz
+  (ddeb77e), gave 25.3827 dB, as the bin did.
 - ``model_gain_p20_db`` and ``model_gain_m20_db`` are the bins of I + jQ at
   +20 MHz and -20 MHz for tones at f_LO + 20 MHz and f_LO - 20 MHz.
   ``model_rejection_db`` is the wanted gain less the larger of the two.
