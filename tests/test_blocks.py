@@ -35,15 +35,15 @@ def test_lna_admittance_is_recovered_from_three_excitations():
 def test_lna_parameters_read_a_known_lna():
     _, points = known_lna()
     found, _ = blocks.lna_parameters(points, OMEGA_RF)
-    assert found["c_in"] == pytest.approx(40e-12, rel=1e-6)
-    assert found["r_lna"] == pytest.approx(55, rel=1e-6)
-    assert found["c_x"] == pytest.approx(1.4e-12, rel=1e-6)
+    assert found["c_in"] == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert found["r_lna"] == pytest.approx(55, rel=1e-6, abs=0)
+    assert found["c_x"] == pytest.approx(1.4e-12, rel=1e-6, abs=0)
     # the common-gate branch drives its load in phase with X, the common-source branch inverted
-    assert found["gm_cg"] == pytest.approx(abs(0.016 + 2e-3j), rel=1e-6)
-    assert found["gm_cs"] == pytest.approx(-abs(0.064 + 5e-3j), rel=1e-6)
-    assert found["r_cg"] == pytest.approx(390, rel=1e-6)
-    assert found["r_cs"] == pytest.approx(90, rel=1e-6)
-    assert found["c_cs"] == pytest.approx(0.38e-12, rel=1e-6)
+    assert found["gm_cg"] == pytest.approx(abs(0.016 + 2e-3j), rel=1e-6, abs=0)
+    assert found["gm_cs"] == pytest.approx(-abs(0.064 + 5e-3j), rel=1e-6, abs=0)
+    assert found["r_cg"] == pytest.approx(390, rel=1e-6, abs=0)
+    assert found["r_cs"] == pytest.approx(90, rel=1e-6, abs=0)
+    assert found["c_cs"] == pytest.approx(0.38e-12, rel=1e-6, abs=0)
 
 
 def test_lna_excitations_that_repeat_fail():
@@ -76,8 +76,14 @@ def bank_points(r_bank, c_bb):
 def test_bank_reads_a_known_switch_and_capacitor():
     points = bank_points(17.0, 80e-12)
     found = blocks.bank(points["rf"], points["if"], OMEGA_RF, OMEGA_IF)
-    assert found["r_bank"] == pytest.approx(17.0, rel=1e-6)
-    assert found["c_bb"] == pytest.approx(80e-12, rel=1e-6)
+    assert found["r_bank"] == pytest.approx(17.0, rel=1e-6, abs=0)
+    assert found["c_bb"] == pytest.approx(80e-12, rel=1e-6, abs=0)
+
+
+def test_bank_with_an_inductive_held_phase_fails():
+    points = bank_points(17.0, -80e-12)
+    with pytest.raises(MeasurementError):
+        blocks.bank(points["rf"], points["if"], OMEGA_RF, OMEGA_IF)
 
 
 def test_bank_with_the_held_phase_swapped_fails():
@@ -108,7 +114,7 @@ def test_mixer_parameters_read_a_known_mixer():
     expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "c_mx": 20e-12,
                 "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
     for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=1e-6), name
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=0), name
 
 
 def test_mixer_with_a_reversed_switch_drop_fails():
@@ -200,8 +206,8 @@ def test_buffer_polynomial_reads_known_terms(k2, k3):
     # current into the input lowers the current in R_B
     load = 140e-6 - (0.9 * injected + k2 * injected ** 2 + k3 * injected ** 3)
     found = blocks.buffer_polynomial(injected, load, 0.9)
-    assert found[0] == pytest.approx(k2, rel=1e-6)
-    assert found[1] == pytest.approx(k3, rel=1e-6)
+    assert found[0] == pytest.approx(k2, rel=1e-6, abs=0)
+    assert found[1] == pytest.approx(k3, rel=1e-6, abs=0)
     assert found[2] == pytest.approx(140e-6, rel=1e-9)
 
 

@@ -95,7 +95,7 @@ def test_known_answer_at_a_hot_corner():
 
 
 def test_source_density_is_at_t0():
-    assert measure.source_density() == pytest.approx(8.0062e-19, rel=1e-4)
+    assert measure.source_density() == pytest.approx(8.00776e-19, rel=1e-5, abs=0)
     assert measure.lna_noise_factor(density_at(-40.0), -40.0) == pytest.approx(1.0)
 
 
@@ -206,8 +206,8 @@ TOTAL = math.sqrt(9 + 16 + 1 + 400 + 100) * 1e-9
 
 
 def test_post_density_keeps_mixer_and_buffer_sources_only():
-    assert nf.post_density(LOG.format(total=TOTAL)) == pytest.approx(26e-18)
-    assert nf.post_density(LOG.format(total=TOTAL), 2e6) == pytest.approx(26e-18)
+    assert nf.post_density(LOG.format(total=TOTAL)) == pytest.approx(26e-18, abs=0)
+    assert nf.post_density(LOG.format(total=TOTAL), 2e6) == pytest.approx(26e-18, abs=0)
 
 
 def test_post_density_fails_when_sources_do_not_add_up():
