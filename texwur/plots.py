@@ -51,6 +51,13 @@ def save(figure, path):
     plt.close(figure)
 
 
+def finish(figure, axes, path, run):
+    axes.set_title(run, fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
 # CURVES
 
 def gain_against_offset(path, transistors, model, run):
@@ -64,10 +71,7 @@ def gain_against_offset(path, transistors, model, run):
             axes.plot(mx, my, "-", color=colour, label=f"{label}, model")
     axes.set_xlabel("offset from f_LO (MHz)")
     axes.set_ylabel("gain to I + jQ (dB)")
-    axes.set_title(run, fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, path)
+    finish(figure, axes, path, run)
 
 
 def s11_against_frequency(path, sweeps, run):
@@ -79,10 +83,7 @@ def s11_against_frequency(path, sweeps, run):
     axes.axhline(-8, color="k", linestyle="--", linewidth=0.8, label="limit")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("S11 (dB)")
-    axes.set_title(run, fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, path)
+    finish(figure, axes, path, run)
 
 
 def wake_transient(path, record, enable_time, wake_ns, run):
@@ -100,10 +101,7 @@ def wake_transient(path, record, enable_time, wake_ns, run):
     axes.set_xlim(-100, after[-1])
     axes.set_xlabel("time after en rises (ns)")
     axes.set_ylabel("mV")
-    axes.set_title(run, fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, path)
+    finish(figure, axes, path, run)
 
 
 def noise_terms(path, terms, run):
@@ -130,10 +128,7 @@ def compression(path, levels, gains, p1db, model_p1db, run):
     axes.axvline(model_p1db, color="C1", linestyle=":", linewidth=0.8, label=f"P1dB {model_p1db:.1f} dBm, model")
     axes.set_xlabel("available source power, tone at f_LO + 2 MHz (dBm)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(run, fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, path)
+    finish(figure, axes, path, run)
 
 
 def p1db(levels, gains):
