@@ -131,3 +131,26 @@ each prints the values that its post script reads. The sleep deck instances
 the top level and takes each branch's current from device probes. The
 chain runs with a charge tolerance of 1e-13, ten times ngspice's default,
 which halves the transients' time with the extracted lna.
+
+The model and the datasheet
+---------------------------
+
+The third step kept the plan's blocks and benches and changed the
+following. None of it touches the product's architecture, so no fresh
+review was held for it.
+
+- The chain and lna configurations simulate Magic's extraction of the lna
+  with parallel fingers merged into one device each, which signoff matches
+  against the schematic before use. It cut a chain transient to 0.4 of its
+  time with no figure moving by more than 0.0002 dB (CI time note).
+- The match at ss and 85 C took C_G to 3.2 pF, R_X to six units and the
+  lna_p load to four units (note on S11 at ss and 85 C).
+- The model's buffer is a current gain with a cubic and a clip at its bias
+  current, both from a dc sweep of the buffer, rather than a linear gain.
+  The LNA's polynomials alone could not compress, because the chain
+  compresses in its buffers (note on the model's nonlinearity).
+- The out-of-band IIP3 uses tones at f_LO + 52 and + 102 MHz, so that the
+  third-order product falls at a 2 MHz IF rather than at DC.
+- The rx bench also prints the baseband's DC offset and common mode, and
+  three benches outside CI (sweep, supply, compression) give the datasheet's
+  curves.
