@@ -1,10 +1,19 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every target runs in the project's virtual environment, so the benches'
+# posts (python3 -m ...) find NumPy however the system's python3 is managed.
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: setup layout rx test pytest signoff pending readme mutants crossings datasheet plots results
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the main job: the receiver chain at tt, both LO frequencies, no mismatch
 rx:
@@ -46,16 +55,22 @@ readme:
 mutants:
 	$(PYTHON) tests/mutants.py
 
-# the drawn lna: Magic writes build/layout/lna.gds and the cells' .mag files, then
-# extracts it with parallel devices merged into build/layout/lna_merged.spice
+# LAYOUT
+# Each drawn leaf: Magic runs layout/NAME.tcl in build/layout/NAME/ and writes
+# build/layout/NAME.gds, which is extracted with parallel devices merged into
+# build/layout/NAME_merged.spice.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1
-	@test -s build/layout/lna.gds || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extract.py build/layout/lna.gds spice/lna.spice build/layout/lna_merged.spice
+layout: $(LEAVES:%=layout-%)
+
+layout-%: setup
+	rm -rf build/layout/$* build/layout/$*.gds build/layout/$*_merged.spice build/layout/$*_merged.run
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds build/layout/$*.gds
+	$(PYTHON) layout/extract.py build/layout/$*.gds spice/$*.spice build/layout/$*_merged.spice
 
 # DATASHEET
 # The curves' runs at tt, outside CI, then the plots from them and from the last signoff run.
