@@ -15,9 +15,10 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the main job: the receiver chain at tt, both LO frequencies, no mismatch
-rx:
-	signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=433e6,868e6
+# the main job: the receiver chain at tt, 27 C, both LO frequencies, no mismatch
+# (temp=27 keeps the slow, hot S11 row's 85 C run out of it)
+rx: layout
+	signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=433e6,868e6 --at temp=27 -j 2
 	@$(PYTHON) -m texwur.results table signoff/texwur.toml:build/signoff/texwur.sim.rx/spec/values.csv
 
 test: pytest pending layout signoff

@@ -36,6 +36,11 @@ MUTATIONS = [
     ("texwur/results.py", "        pick = worst(row, records)\n        typical", "        pick = records[0]\n        typical"),
     ("texwur/model.py", "return tone_dbm + (tone_dbm - im3_dbm) / 2", "return tone_dbm + (tone_dbm - im3_dbm) / 4"),
     ("texwur/model.py", "    if abs(slope - 3) > tolerance:\n", "    if False:\n"),
+    ("texwur/measure.py", "    return abs(model_db - transistor_db)", "    return model_db - transistor_db"),
+    ("texwur/measure.py", "    loss = running / held_off\n", "    loss = held_off / running\n"),
+    ("texwur/measure.py", "    if loss > 1:\n", "    if False:\n"),
+    ("texwur/benches.py", "    start, stop = time[-1] - window, time[-1]\n    i_diff", "    start, stop = time[0], time[0] + window\n    i_diff"),
+    ("model/texwur_mixer.sv", "    decay = a_mx / y_bb;", "    decay = 1.0;"),
 ]
 
 

@@ -54,10 +54,12 @@ def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT,
         z += a * np.exp(2j * math.pi * f_base * time)
     if image_db is not None:
         z += 10 ** (image_db / 20) * np.conj(z)
-    i_diff, q_diff = np.real(z) + offset_i, np.imag(z) + offset_q
+    # a start-up that has died away before the window, and spoils any window that starts early
+    startup = np.exp(-time / 20e-9)
+    i_diff, q_diff = np.real(z) + offset_i + 0.2 * startup, np.imag(z) + offset_q - 0.1 * startup
     write_wrdata(folder / "rx_baseband.txt", time, [common + i_diff / 2, common - i_diff / 2,
                                                      common + q_diff / 2, common - q_diff / 2])
-    supply = np.full_like(time, -8e-3)
+    supply = -8e-3 - 20e-3 * startup
     clock = np.zeros_like(time)
     write_wrdata(folder / "rx_port.txt", time, [port_v, port_i, supply, clock, clock, clock, clock,
                                                  np.full_like(time, 0.7)])

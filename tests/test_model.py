@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from texwur import model
+from texwur import measure, model
 from texwur.measure import MeasurementError
 
 EXAMPLE = "tests/cases/model_params_example.json"
@@ -315,3 +315,53 @@ def test_bank_against_the_four_path_formulas(tmp_path):
     # at 250 MHz (5.6) still holds 3 % above R_LNA || R_SW
     assert figures["bank_far_ohm"] == pytest.approx(figures["book_far_ohm"], rel=0.03)
     assert figures["bank_far_ohm"] == pytest.approx(BOOK_FAR, rel=0.06)
+
+
+# GAIN ERROR
+
+@pytest.mark.parametrize("model_db, transistor_db", [(25.38, 25.85), (25.85, 25.38)])
+def test_gain_error_is_the_distance_in_either_order(model_db, transistor_db):
+    assert measure.gain_error_db(model_db, transistor_db) == pytest.approx(0.47, abs=1e-9)
+
+
+def test_gain_error_of_a_model_far_below_is_large():
+    assert measure.gain_error_db(18.0, 25.85) == pytest.approx(7.85)
+
+
+@pytest.mark.parametrize("args", [(None, 25.0), (25.0, float("nan"))])
+def test_gain_error_needs_both_gains(args):
+    with pytest.raises(MeasurementError):
+        measure.gain_error_db(*args)
+
+
+# KNOWN-ANSWER CHAIN
+# With the bank off, X matched to the source (v_X = v_s/2), both LNA branches ideal current
+# sources of opposite sign, no coupling loss and a linear buffer, the differential I current
+# is 2 sqrt(2)/pi times the branch current (the fundamental of the 25 % windows of phases
+# 0 and 2), less the pole of r_buffer with C_mx, times k R_B with its own pole.
+KNOWN = dict(flo=868e6, r_source=50.0, c_in=1e-6, c_x=1e-18, r_bank=1e9, c_bb=80e-12, r_lna=50.0,
+             gm_cg=0.02, g2_cg=0.0, g3_cg=0.0, r_cg=1e9, c_cg=1e-18,
+             gm_cs=-0.02, g2_cs=0.0, g3_cs=0.0, r_cs=1e9, c_cs=1e-18,
+             c_couple=1e-6, c_sw=1e-18, r_mixer=1.0, c_mx=200e-12, r_buffer=300.0,
+             k_buffer=0.9, k2_buffer=0.0, k3_buffer=0.0, i_buffer=1.0, r_b=1000.0, c_b=20e-12, c_load=1e-12)
+
+
+def known_gain_db(params, f_if=2e6):
+    w = 2 * math.pi * f_if
+    current = params["gm_cg"] / 2                        # per volt of open-circuit source
+    baseband = 2 * math.sqrt(2) / math.pi * current / abs(1 + 1j * w * params["r_buffer"] * params["c_mx"])
+    output = baseband * params["k_buffer"] * params["r_b"] / abs(
+        1 + 1j * w * params["r_b"] * (params["c_b"] + params["c_load"]))
+    return 20 * math.log10(output)
+
+
+def test_known_gain_by_hand():
+    # 0.9003 x 10 mA/V x 0.8 (C_mx pole at 2.65 MHz) x 0.9 x 1 kohm x 0.967 (R_B pole at 7.58 MHz)
+    assert known_gain_db(KNOWN) == pytest.approx(15.9, abs=0.05)
+
+
+def test_model_meets_the_known_gain(tmp_path):
+    flo = KNOWN["flo"]
+    record = model.run_model(KNOWN, [(flo + 2e6, model.SMALL_AMPLITUDE)], tmp_path, "known")
+    gain = model.complex_gain_db(record, flo + 2e6, 2e6, model.SMALL_AMPLITUDE)
+    assert gain == pytest.approx(known_gain_db(KNOWN), abs=0.1)

@@ -363,3 +363,34 @@ def test_source_outside_the_netlist_fails():
 def test_netlist_without_an_lna_fails(text):
     with pytest.raises(MeasurementError):
         nf.lna_devices(text)
+
+
+# BANK LOSS
+
+@pytest.mark.parametrize("running, held_off, expected_db", [(0.5, 1.0, -6.0206), (2.0, 2.5, -1.9382)])
+def test_bank_loss_is_running_over_held_off(running, held_off, expected_db):
+    assert measure.db20(measure.bank_loss(running, held_off)) == pytest.approx(expected_db, abs=1e-4)
+
+
+def test_bank_loss_refuses_a_gain_so_swapped_runs_fail():
+    assert measure.bank_loss(0.8, 1.0) == pytest.approx(0.8)
+    with pytest.raises(MeasurementError, match="gains"):
+        measure.bank_loss(1.0, 0.8)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.0), (1.0, 0.0), (-0.5, 1.0), (float("nan"), 1.0), (0.5, None)])
+def test_bank_loss_rejects_missing_or_bad_gains(args):
+    with pytest.raises(MeasurementError):
+        measure.bank_loss(*args)
+
+
+def test_noise_figure_refuses_a_bank_that_gains():
+    with pytest.raises(MeasurementError):
+        measure.noise_figure(2.0, 1.25, 2 * T0_DENSITY, 1.0)
+
+
+def test_inverted_bank_loss_would_read_low():
+    # the loss divides the LNA's part as its square, so the inverse reads 2 x 6.02 dB low on that part
+    right = measure.noise_figure(2.0, 0.5, 0.0, 1.0, folding=1.0)
+    assert right["f_lna_part"] == pytest.approx(8.0)
+    assert right["nf_db"] == pytest.approx(9.0309, abs=1e-4)

@@ -434,6 +434,27 @@ def lna_noise_factor(input_density, temperature_c):
     return 1 + (input_density - own) / source_density()
 
 
+def bank_loss(running, held_off):
+    """In-band conversion gain with the bank running over the gain with it held off.
+
+    The running bank can only take signal away at f_LO + f_IF, so a ratio above
+    one means the two gains were swapped or a run went wrong.
+    """
+    _finite(running=running, held_off=held_off)
+    if running <= 0 or held_off <= 0:
+        raise MeasurementError("conversion gains must be positive")
+    loss = running / held_off
+    if loss > 1:
+        raise MeasurementError(f"the running bank gains {db20(loss):.3f} dB over the held-off one")
+    return loss
+
+
+def gain_error_db(model_db, transistor_db):
+    """Distance of the model's gain from the transistors', either side."""
+    _finite(model_db=model_db, transistor_db=transistor_db)
+    return abs(model_db - transistor_db)
+
+
 def noise_figure(f_lna, bank_loss, post_density, switching_gain, folding=FOLDING_25PCT):
     """Noise figure estimate of the switching chain, single-sideband on I + jQ, and its terms.
 
@@ -449,7 +470,7 @@ def noise_figure(f_lna, bank_loss, post_density, switching_gain, folding=FOLDING
     """
     _finite(f_lna=f_lna, bank_loss=bank_loss, post_density=post_density,
             switching_gain=switching_gain, folding=folding)
-    if f_lna < 1 or bank_loss <= 0 or post_density < 0 or switching_gain <= 0 or folding < 1:
+    if f_lna < 1 or not 0 < bank_loss <= 1 or post_density < 0 or switching_gain <= 0 or folding < 1:
         raise MeasurementError("noise terms out of range")
     f_lna_part = f_lna / bank_loss ** 2 * folding
     # S/2 from each of I and Q at +f_IF of I + jQ, against 2 G^2 4kT0R_S from the source's upper sideband

@@ -54,7 +54,7 @@ def main():
     # MODEL
     figures = model_figures(params_path, folder)
     figures["transistor_gain_db"] = measure.db20(gain)
-    figures["gain_error_db"] = abs(figures["model_gain_db"] - figures["transistor_gain_db"])
+    figures["gain_error_db"] = measure.gain_error_db(figures["model_gain_db"], figures["transistor_gain_db"])
 
     for name, (unit, scale) in PARAMETER_UNITS.items():
         figures[f"param_{name}_{unit}" if unit else f"param_{name}"] = params[name] * scale

@@ -364,7 +364,7 @@ def main():
     f_lna = measure.lna_noise_factor(input_density ** 2, temperature)
 
     post = post_density(parts["post"], f_if)
-    figures = measure.noise_figure(f_lna, running / held_off, post, running)
+    figures = measure.noise_figure(f_lna, measure.bank_loss(running, held_off), post, running)
     figures["post_density_nv"] = math.sqrt(post) * 1e9
     figures.update({f"lna_share_{name}_pct": 100 * value for name, value in shares.items()})
     for name, value in figures.items():
