@@ -47,7 +47,7 @@ results:
 	$(PYTHON) -m texwur.results summary doc/results.csv \
 	  signoff/texwur.toml:build/signoff/texwur/spec/values.csv:"$(RESULTS_RUN)" \
 	  signoff/lna.toml:build/signoff/lna/spec/values.csv:"$(RESULTS_RUN)" \
-	  $(foreach v,$(CROSSING_VALUES),$(if $(findstring front_,$(v)),signoff/lna.toml,signoff/texwur.toml):$(v):"$(CROSSINGS_RUN)")
+	  --crossings $(foreach v,$(CROSSING_VALUES),$(if $(findstring front_,$(v)),crossings/lna.toml,crossings/texwur.toml):$(v):"$(CROSSINGS_RUN)")
 
 readme:
 	$(PYTHON) -m texwur.results readme doc/results.csv
