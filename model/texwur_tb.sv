@@ -1,7 +1,7 @@
 // Testbench: plusarg parameters and tones, a fixed step of the LO period, a text record.
 module texwur_tb;
 
-  localparam int MAX_TONES = 2;
+  localparam int MAX_TONES = 4;
   localparam real TWO_PI = 6.283185307179586;
 
   real flo, stop, dt;
@@ -9,7 +9,7 @@ module texwur_tb;
   real gm_cg, g2_cg, g3_cg, r_cg, c_cg;
   real gm_cs, g2_cs, g3_cs, r_cs, c_cs;
   real c_couple, c_sw, r_mixer, c_mx;
-  real r_buffer, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, c_load;
+  real r_buffer, r_branch, c_branch, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, c_load;
   int  steps, decimation, tones, count, last, file, skip;
   string record;
 
@@ -55,6 +55,8 @@ module texwur_tb;
     need("r_mixer", r_mixer);
     need("c_mx", c_mx);
     need("r_buffer", r_buffer);
+    need("r_branch", r_branch);
+    need("c_branch", c_branch);
     need("k_buffer", k_buffer);
     need("k2_buffer", k2_buffer);
     need("k3_buffer", k3_buffer);
@@ -104,7 +106,8 @@ module texwur_tb;
     skip = 0;
     #1;
     while (count <= last) begin
-      v_source = tone_amp[0] * tone_cos[0] + tone_amp[1] * tone_cos[1];
+      v_source = 0.0;
+      for (int k = 0; k < MAX_TONES; k++) v_source += tone_amp[k] * tone_cos[k];
       load = 1;
       #0 front = 1;
       #0 back = 1;
@@ -117,12 +120,11 @@ module texwur_tb;
       end
       skip--;
 
-      turned = tone_cos[0] * turn_cos[0] - tone_sin[0] * turn_sin[0];
-      tone_sin[0] = tone_sin[0] * turn_cos[0] + tone_cos[0] * turn_sin[0];
-      tone_cos[0] = turned;
-      turned = tone_cos[1] * turn_cos[1] - tone_sin[1] * turn_sin[1];
-      tone_sin[1] = tone_sin[1] * turn_cos[1] + tone_cos[1] * turn_sin[1];
-      tone_cos[1] = turned;
+      for (int k = 0; k < MAX_TONES; k++) begin
+        turned = tone_cos[k] * turn_cos[k] - tone_sin[k] * turn_sin[k];
+        tone_sin[k] = tone_sin[k] * turn_cos[k] + tone_cos[k] * turn_sin[k];
+        tone_cos[k] = turned;
+      end
       count++;
     end
     $fclose(file);

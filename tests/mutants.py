@@ -44,7 +44,11 @@ MUTATIONS = [
     ("texwur/measure.py", "    loss = running / held_off\n", "    loss = held_off / running\n"),
     ("texwur/measure.py", "    if loss > 1:\n", "    if False:\n"),
     ("texwur/benches.py", "    start, stop = time[-1] - window, time[-1]\n    i_diff", "    start, stop = time[0], time[0] + window\n    i_diff"),
-    ("model/texwur_mixer.sv", "    decay = a_mx / y_bb;", "    decay = 1.0;"),
+    ("texwur/blocks.py", '"c_branch": tau * g1,', '"c_branch": tau * g1 / 2,'),
+    ("texwur/blocks.py", "    return 1j * omega * tau / (1 + 1j * omega * tau)", "    return 1j * omega * tau / (1 - 1j * omega * tau)"),
+    ("texwur/blocks.py", "    if error > BUFFER_FIT:\n", "    if False:\n"),
+    ("model/texwur_mixer.sv", "      i_in[k] = v_bb[k] / r_buffer + i_branch;", "      i_in[k] = v_bb[k] / r_buffer;"),
+    ("model/texwur_mixer.sv", "    for (int k = 0; k < 4; k++) v_bb[k] = j_bb[k] / y_bb;", "    for (int k = 0; k < 4; k++) v_bb[k] = v_bb[k];"),
 ]
 
 

@@ -97,31 +97,86 @@ def test_bank_with_the_held_phase_swapped_fails():
 
 # MIXER AND BUFFER
 
-def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, r_buffer=320.0, c_mx=20e-12, k_buffer=0.9,
-                 r_b=3900.0, c_b=10.5e-12):
+BUFFER_OMEGAS = [OMEGA_IF] + [2 * math.pi * f for f in blocks.BUFFER_POINTS.values()]
+
+
+def buffer_admittance(omega, r_buffer=320.0, r_branch=900.0, tau=12e-9, c_mx=11e-12):
+    # r_branch in series with tau / r_branch
+    branch = 1 / (r_branch + r_branch / (1j * omega * tau))
+    return 1 / r_buffer + branch + 1j * omega * c_mx
+
+
+def test_branch_shape_at_its_pole_and_far_from_it():
+    assert blocks.branch_admittance(1e8, 1e-8) == pytest.approx(0.5 + 0.5j)
+    assert blocks.branch_admittance(1e10, 1e-8) == pytest.approx(1.0, abs=0.011)
+    assert blocks.branch_admittance(1e5, 1e-8) == pytest.approx(1e-3j, abs=1e-6)
+
+
+def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, k_buffer=0.9, r_b=3900.0, c_b=10.5e-12, **node):
     z_couple, z_sw = 1 / (1j * OMEGA_RF * c_couple), 1 / (1j * OMEGA_RF * c_sw)
     s_i = 1.0 / (z_couple + z_sw)
     rf = {"s_p": 1.0, "s_sw": s_i * z_sw, "s_i": s_i}
-    i_ip = 1 / (1 / r_buffer + 1j * OMEGA_IF * c_mx)
-    y_out = 1 / r_b + 1j * OMEGA_IF * (c_b + blocks.DETECTOR_LOAD)
-    low = {"i_ip": i_ip, "o_out": 1 / y_out, "i_out": k_buffer * (i_ip / r_buffer) / y_out}
+    buffer = {}
+    for omega in BUFFER_OMEGAS:
+        y_in = buffer_admittance(omega, **node)
+        resistive = y_in - 1j * omega * node.get("c_mx", 11e-12)
+        y_out = 1 / r_b + 1j * omega * (c_b + blocks.DETECTOR_LOAD)
+        buffer[omega] = {"i_ip": 1 / y_in, "o_out": 1 / y_out, "i_out": k_buffer * resistive / y_in / y_out}
     dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT}
-    return dc, rf, low
+    return dc, rf, buffer[OMEGA_IF], buffer
 
 
 def test_mixer_parameters_read_a_known_mixer():
-    found = blocks.mixer_parameters(*mixer_points(), OMEGA_RF, OMEGA_IF)
-    expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "c_mx": 20e-12,
-                "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12, "c_load": 1e-12}
+    dc, rf, low, buffer = mixer_points()
+    found = blocks.mixer_parameters(dc, rf, low, OMEGA_RF, OMEGA_IF, buffer)
+    expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "r_branch": 900.0,
+                "c_branch": 12e-9 / 900.0, "c_mx": 11e-12, "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12,
+                "c_load": 1e-12}
     for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=1e-6, abs=0), name
+        assert found[name] == pytest.approx(value, rel=1e-4, abs=0), name
+
+
+@pytest.mark.parametrize("node", [dict(r_branch=300.0, tau=40e-9), dict(r_buffer=250.0, r_branch=5000.0, tau=3e-9)])
+def test_buffer_input_fit_finds_other_buffers(node):
+    admittances = [buffer_admittance(omega, **node) for omega in BUFFER_OMEGAS]
+    g0, g1, tau, c_node = blocks.buffer_input(BUFFER_OMEGAS, admittances)
+    assert 1 / g0 == pytest.approx(node.get("r_buffer", 320.0), rel=1e-4)
+    assert 1 / g1 == pytest.approx(node["r_branch"], rel=1e-4)
+    assert tau == pytest.approx(node["tau"], rel=1e-4)
+    assert c_node == pytest.approx(11e-12, rel=1e-4)
+
+
+def test_buffer_input_fit_fails_where_the_shape_does_not_hold():
+    admittances = [buffer_admittance(omega) for omega in BUFFER_OMEGAS]
+    admittances[2] *= 1.3
+    with pytest.raises(MeasurementError, match="fits"):
+        blocks.buffer_input(BUFFER_OMEGAS, admittances)
+
+
+def test_buffer_input_fit_fails_on_a_falling_conductance():
+    admittances = [2 / 320.0 - buffer_admittance(omega) + 2j * omega * 11e-12 for omega in BUFFER_OMEGAS]
+    with pytest.raises(MeasurementError):
+        blocks.buffer_input(BUFFER_OMEGAS, admittances)
+
+
+def test_buffer_input_fit_needs_three_rising_frequencies():
+    with pytest.raises(MeasurementError):
+        blocks.buffer_input(BUFFER_OMEGAS[:2], [buffer_admittance(omega) for omega in BUFFER_OMEGAS[:2]])
+    with pytest.raises(MeasurementError):
+        blocks.buffer_input(BUFFER_OMEGAS[::-1], [buffer_admittance(omega) for omega in BUFFER_OMEGAS[::-1]])
+
+
+def test_a_buffer_read_with_c_mx_alone_at_the_if_reads_its_capacitance_high():
+    # the old reading, Im(Y)/w at the IF, takes the branch's reactive part for C_mx
+    y = buffer_admittance(OMEGA_IF)
+    assert y.imag / OMEGA_IF > 1.5 * 11e-12
 
 
 def test_mixer_with_a_reversed_switch_drop_fails():
-    dc, rf, low = mixer_points()
+    dc, rf, low, buffer = mixer_points()
     dc["v(ipm)"], dc["v(xmixm.sw_p)"] = dc["v(xmixm.sw_p)"], dc["v(ipm)"]
     with pytest.raises(MeasurementError):
-        blocks.mixer_parameters(dc, rf, low, OMEGA_RF, OMEGA_IF)
+        blocks.mixer_parameters(dc, rf, low, OMEGA_RF, OMEGA_IF, buffer)
 
 
 # TWO-TONE INTERMODULATION

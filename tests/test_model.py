@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from texwur import measure, model
+from texwur import measure, model, modelbench
 from texwur.measure import MeasurementError
 
 EXAMPLE = "tests/cases/model_params_example.json"
@@ -342,14 +342,17 @@ def test_gain_error_needs_both_gains(args):
 KNOWN = dict(flo=868e6, r_source=50.0, c_in=1e-6, c_x=1e-18, r_bank=1e9, c_bb=80e-12, r_lna=50.0,
              gm_cg=0.02, g2_cg=0.0, g3_cg=0.0, r_cg=1e9, c_cg=1e-18,
              gm_cs=-0.02, g2_cs=0.0, g3_cs=0.0, r_cs=1e9, c_cs=1e-18,
-             c_couple=1e-6, c_sw=1e-18, r_mixer=1.0, c_mx=200e-12, r_buffer=300.0,
+             c_couple=1e-6, c_sw=1e-18, r_mixer=1.0, c_mx=200e-12, r_buffer=300.0, r_branch=1e12, c_branch=1e-18,
              k_buffer=0.9, k2_buffer=0.0, k3_buffer=0.0, i_buffer=1.0, r_b=1000.0, c_b=20e-12, c_load=1e-12)
 
 
 def known_gain_db(params, f_if=2e6):
     w = 2 * math.pi * f_if
     current = params["gm_cg"] / 2                        # per volt of open-circuit source
-    baseband = 2 * math.sqrt(2) / math.pi * current / abs(1 + 1j * w * params["r_buffer"] * params["c_mx"])
+    # the node's current divides between C_mx and the buffer, whose input is 1/r_buffer
+    # in parallel with the series branch r_branch, c_branch
+    buffer = 1 / params["r_buffer"] + 1 / (params["r_branch"] + 1 / (1j * w * params["c_branch"]))
+    baseband = 2 * math.sqrt(2) / math.pi * current * abs(buffer / (buffer + 1j * w * params["c_mx"]))
     output = baseband * params["k_buffer"] * params["r_b"] / abs(
         1 + 1j * w * params["r_b"] * (params["c_b"] + params["c_load"]))
     return 20 * math.log10(output)
@@ -360,8 +363,73 @@ def test_known_gain_by_hand():
     assert known_gain_db(KNOWN) == pytest.approx(15.9, abs=0.05)
 
 
-def test_model_meets_the_known_gain(tmp_path):
-    flo = KNOWN["flo"]
-    record = model.run_model(KNOWN, [(flo + 2e6, model.SMALL_AMPLITUDE)], tmp_path, "known")
+def test_known_gain_with_the_branch_by_hand():
+    # 600 ohm and 100 pF add 0.60 + 0.80j mS beside 3.33 mS, against 2.51j mS of C_mx, so the
+    # buffers take |3.94 + 0.80j| / |3.94 + 3.31j| = 0.781 of the current in place of 0.799
+    params = dict(KNOWN, r_branch=600.0, c_branch=100e-12)
+    assert known_gain_db(params) - known_gain_db(KNOWN) == pytest.approx(20 * math.log10(0.781 / 0.799), abs=0.02)
+
+
+@pytest.mark.parametrize("branch", [(1e12, 1e-18), (600.0, 100e-12)])
+def test_model_meets_the_known_gain(tmp_path, branch):
+    params = dict(KNOWN, r_branch=branch[0], c_branch=branch[1])
+    flo = params["flo"]
+    record = model.run_model(params, [(flo + 2e6, model.SMALL_AMPLITUDE)], tmp_path, "known")
     gain = model.complex_gain_db(record, flo + 2e6, 2e6, model.SMALL_AMPLITUDE)
-    assert gain == pytest.approx(known_gain_db(KNOWN), abs=0.1)
+    assert gain == pytest.approx(known_gain_db(params), abs=0.1)
+
+
+# GAINS AT THE BLOCKER OFFSETS
+
+def offset_record(folder, gains_db, wanted_db=25.0, flo=868e6, amplitude=2e-3, stop=1.3e-6, step=50e-12):
+    """A matched chain with a known I gain in band and known I + jQ gains at the blocker offsets."""
+    time = np.arange(0, stop + step / 2, step)
+    tones = [(2e6, wanted_db)] + list(zip(model.BLOCKER_OFFSETS, gains_db))
+    emf = sum(amplitude * np.cos(2 * math.pi * (flo + offset) * time + 0.2 * k) for k, (offset, _) in enumerate(tones))
+    z = sum(amplitude * 10 ** (gain / 20) * np.exp(1j * (2 * math.pi * offset * time + 0.2 * k))
+            for k, (offset, gain) in enumerate(tones))
+    columns = [np.real(z) / 2, -np.real(z) / 2, np.imag(z) / 2, -np.imag(z) / 2, emf / 2, emf / 100]
+    data = np.empty((time.size, 12))
+    for k, column in enumerate(columns):
+        data[:, 2 * k], data[:, 2 * k + 1] = time, column
+    np.savetxt(folder / "model_chain.txt", data, fmt="%.12e")
+    (folder / "model_chain_stimulus.txt").write_text(
+        f"flo = {flo:.12e}\nf_if = 2e6\namp = {amplitude:.12e}\ntstop = {stop:.12e}\nwindow = 1e-6\n")
+
+
+@pytest.mark.parametrize("gains", [(9.0, 2.5, -4.0), (-4.0, 2.5, 9.0)])
+def test_chain_gains_read_each_offset(tmp_path, gains):
+    offset_record(tmp_path, gains)
+    wanted, offsets, _ = modelbench.chain_gains(tmp_path, 868e6)
+    assert wanted == pytest.approx(25.0, abs=0.01)
+    for offset, gain in zip(model.BLOCKER_OFFSETS, gains):
+        assert offsets[offset] == pytest.approx(gain, abs=0.01)
+
+
+def test_chain_gains_fail_on_a_cut_record_or_another_lo(tmp_path):
+    offset_record(tmp_path, (9.0, 2.5, -4.0), stop=1.2e-6)
+    (tmp_path / "model_chain_stimulus.txt").write_text(
+        "flo = 868e6\nf_if = 2e6\namp = 2e-3\ntstop = 1.3e-6\nwindow = 1e-6\n")
+    with pytest.raises(MeasurementError):
+        modelbench.chain_gains(tmp_path, 868e6)
+    offset_record(tmp_path, (9.0, 2.5, -4.0))
+    with pytest.raises(MeasurementError):
+        modelbench.chain_gains(tmp_path, 433e6)
+
+
+def test_chain_deck_puts_a_source_at_each_offset():
+    deck = modelbench.chain_deck("* common")
+    assert "vblock1 tone1 tone2 sin(0 {amp} {flo+20000000})" in deck
+    assert "vblock3 tone3 0 sin(0 {amp} {flo+102000000})" in deck
+
+
+def test_model_offset_gains_fall_with_the_baseband_pole(tmp_path):
+    params = example()
+    flo = params["flo"]
+    record = model.run_model(params, [(flo + offset, model.SMALL_AMPLITUDE) for offset in model.BLOCKER_OFFSETS],
+                             tmp_path, "offsets")
+    gains = model.offset_gains(record.time, record.port_v, record.port_i, record.complex, flo,
+                               model.BLOCKER_OFFSETS, model.SMALL_AMPLITUDE, record.start, record.stop)
+    alone = model.run_model(params, [(flo + 52e6, model.SMALL_AMPLITUDE)], tmp_path, "alone")
+    assert gains[52e6] == pytest.approx(model.complex_gain_db(alone, flo + 52e6, 52e6, model.SMALL_AMPLITUDE), abs=0.05)
+    assert gains[20e6] > gains[52e6] > gains[102e6]

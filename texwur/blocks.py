@@ -13,6 +13,8 @@ DRIVE_CURRENT = 10e-6  # dc into a mixer switch for its on-resistance
 TWO_TONE = (52e6, 102e6)  # offsets whose IM3 lands at f_LO + 2 MHz
 TWO_TONE_AMPLITUDE = 60e-3  # per tone at the source, about 30 mV at X
 BUFFER_SWEEP = 100e-6  # dc into a buffer's input, two thirds of its bias
+BUFFER_POINTS = {"b20": 20e6, "b52": 52e6, "b102": 102e6}  # the blocker offsets, beside the IF
+BUFFER_FIT = 0.05  # largest error of the input fit at any point, as a share of the admittance
 
 
 def stimulus_parameters():
@@ -113,7 +115,7 @@ def ac_deck(header, netlist, flo, f_if):
     vectors.update(MIXER_VECTORS)
     return (f"texwur model parameters from block simulations\n.include {header}\n.include {netlist}\n"
             f"{stimulus_parameters()}\nvdd vdd 0 {{vdd}}\nven en 0 {{vdd}}\n{body}"
-            + ac_control(vectors, {"rf": flo + f_if, "if": f_if}) + "\n")
+            + ac_control(vectors, {"rf": flo + f_if, "if": f_if, **BUFFER_POINTS}) + "\n")
 
 
 def two_tone_window(flo, least=0.2e-6):
@@ -218,17 +220,65 @@ def intermodulation(time, v_x, i_out, flo, gm, start, stop):
             2 * abs(a))
 
 
-def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if):
+def branch_admittance(omega, tau):
+    """The shape of the buffer's rise in input conductance, j w tau / (1 + j w tau)."""
+    return 1j * omega * tau / (1 + 1j * omega * tau)
+
+
+def _fit_input(omegas, admittances, tau):
+    columns = np.array([np.ones_like(omegas), branch_admittance(omegas, tau), 1j * omegas]).T
+    stacked = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([admittances.real, admittances.imag])
+    terms = np.linalg.lstsq(stacked, target, rcond=None)[0]
+    fitted = columns @ terms
+    return terms, float(np.max(np.abs(fitted - admittances) / np.abs(admittances)))
+
+
+def buffer_input(omegas, admittances):
+    """G0, G1, tau and C of Y = G0 + G1 j w tau / (1 + j w tau) + j w C fitted to a buffer node's admittance.
+
+    A common-gate input's conductance rises from G0 to G0 + G1 above its load's
+    pole, because the load's voltage no longer opposes the device's current
+    there. C is the node's own capacitance with C_mx. tau is searched on a
+    grid and refined, and the other terms are a linear fit for each tau.
+    """
+    omegas, admittances = np.asarray(omegas, float), np.asarray(admittances, complex)
+    if omegas.size < 3 or np.any(np.diff(omegas) <= 0) or not np.all(np.isfinite(admittances)):
+        raise measure.MeasurementError("the buffer's input needs at least three rising frequencies")
+    grid = np.geomspace(1e-10, 1e-6, 401)
+    errors = [_fit_input(omegas, admittances, tau)[1] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(60):
+        a, b = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if _fit_input(omegas, admittances, a)[1] < _fit_input(omegas, admittances, b)[1]:
+            high = b
+        else:
+            low = a
+    tau = (low + high) / 2
+    (g0, g1, c_node), error = _fit_input(omegas, admittances, tau)
+    if error > BUFFER_FIT:
+        raise measure.MeasurementError(f"the buffer's input fits its admittance only within {100 * error:.1f} %")
+    if not (g0 > 0 and g1 > 0 and c_node > 0):
+        raise measure.MeasurementError(f"the buffer's input fit gives G0 {g0:.4g}, G1 {g1:.4g}, C {c_node:.4g}")
+    return g0, g1, tau, c_node
+
+
+def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if, points_buffer):
+    """Mixer and buffer parameters. points_buffer maps each angular frequency of the buffer's
+    input fit to its points, the IF's among them."""
     r_mixer = (dc["v(xmixm.sw_p)"] - dc["v(ipm)"]) / DRIVE_CURRENT
     c_couple = (points_rf["s_i"] / (points_rf["s_p"] - points_rf["s_sw"])).imag / omega_rf
     c_sw = (points_rf["s_i"] / points_rf["s_sw"]).imag / omega_rf
-    y_in = 1 / points_if["i_ip"]
+    omegas = sorted(points_buffer)
+    g0, g1, tau, c_node = buffer_input(omegas, [1 / points_buffer[omega]["i_ip"] for omega in omegas])
     y_out = 1 / points_if["o_out"]
-    r_buffer = 1 / y_in.real
-    k_buffer = abs(points_if["i_out"] * y_out / (points_if["i_ip"] / r_buffer))
+    # the output current over the current into the buffer, the node's capacitance left out
+    into_buffer = points_if["i_ip"] * (g0 + g1 * branch_admittance(omega_if, tau))
+    k_buffer = abs(points_if["i_out"] * y_out / into_buffer)
     found = {
         "r_mixer": r_mixer, "c_couple": c_couple, "c_sw": c_sw,
-        "r_buffer": r_buffer, "c_mx": y_in.imag / omega_if, "k_buffer": k_buffer,
+        "r_buffer": 1 / g0, "r_branch": 1 / g1, "c_branch": tau * g1, "c_mx": c_node, "k_buffer": k_buffer,
         "r_b": 1 / y_out.real, "c_b": y_out.imag / omega_if - DETECTOR_LOAD, "c_load": DETECTOR_LOAD,
     }
     for name, value in found.items():
@@ -263,6 +313,9 @@ def parameters(folder, header, netlist, flo, f_if):
     names = [n for tag in LNA_COPIES for n in lna_vectors(tag)] + list(MIXER_VECTORS)
     rf = read_complex(folder / "blocks_rf.txt", names)
     low = read_complex(folder / "blocks_if.txt", names)
+    buffer_points = {2 * math.pi * f_if: low}
+    for label, frequency in BUFFER_POINTS.items():
+        buffer_points[2 * math.pi * frequency] = read_complex(folder / f"blocks_{label}.txt", names)
     dc = measure.read_printed(folder / "blocks_dc.txt", ["v(xmixm.sw_p)", "v(ipm)"])
     omega_rf, omega_if = 2 * math.pi * (flo + f_if), 2 * math.pi * f_if
 
@@ -270,7 +323,7 @@ def parameters(folder, header, netlist, flo, f_if):
     lna, y = lna_parameters(rf, omega_rf)
     found.update(lna)
     found.update(bank(rf, low, omega_rf, omega_if))
-    found.update(mixer_parameters(dc, rf, low, omega_rf, omega_if))
+    found.update(mixer_parameters(dc, rf, low, omega_rf, omega_if, buffer_points))
     # R_B and the load switch together make r_b, from vdd to the output
     injected, (out, supply) = measure.read_wrdata(folder / "blocks_buffer.txt", 2)
     found["k2_buffer"], found["k3_buffer"], found["i_buffer"] = buffer_polynomial(

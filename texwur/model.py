@@ -19,7 +19,7 @@ BANK_SOURCES = [ROOT / "model" / f"{name}.sv" for name in ("texwur_lo", "texwur_
 PARAMETERS = ("flo", "r_source", "c_in", "c_x", "r_bank", "c_bb", "r_lna",
               "gm_cg", "g2_cg", "g3_cg", "r_cg", "c_cg",
               "gm_cs", "g2_cs", "g3_cs", "r_cs", "c_cs",
-              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "k_buffer", "k2_buffer", "k3_buffer", "i_buffer", "r_b", "c_b", "c_load")
+              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "r_branch", "c_branch", "k_buffer", "k2_buffer", "k3_buffer", "i_buffer", "r_b", "c_b", "c_load")
 SIGNED = {"gm_cg", "g2_cg", "g3_cg", "gm_cs", "g2_cs", "g3_cs", "k2_buffer", "k3_buffer"}
 
 STEPS = 128                              # time steps per LO period
@@ -29,12 +29,14 @@ IIP3_SETTLE = 1.3e-6                     # the two strong tones' start-up must f
 WINDOW = 1e-6
 STOP = SETTLE + WINDOW + 5e-9            # room to start the window on a record point
 JOBS = 1
+MAX_TONES = 4                            # as many as the testbench holds
 
 WANTED_IF = 2e6
 REJECT_OFFSET = 20e6
 SMALL_AMPLITUDE = 2e-3
 COMPRESSION_DBM = (-50, -44, -40, -37, -34, -32, -30, -28, -26, -24, -22, -20, -17, -14, -10, -5, 0, 5, 10, 15)
 IIP3_OFFSETS = (52e6, 102e6)
+BLOCKER_OFFSETS = (20e6, 52e6, 102e6)    # where the model is held to the transistors out of band
 IIP3_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0)
 IM3_SLOPE_TOLERANCE = 0.1
 
@@ -164,8 +166,8 @@ def read_record(path, stop, columns=5):
 
 def run_model(params, tones, folder, name, steps=STEPS, settle=SETTLE):
     """Run the model with (frequency, open-circuit amplitude) tones and return its Record."""
-    if not 1 <= len(tones) <= 2:
-        raise MeasurementError("the model takes one or two tones")
+    if not 1 <= len(tones) <= MAX_TONES:
+        raise MeasurementError(f"the model takes one to {MAX_TONES} tones")
     folder = Path(folder)
     binary = compile_model(folder)
     plusargs = {key: repr(value) for key, value in check_parameters(params).items()}
@@ -224,6 +226,18 @@ def complex_gain_db(record, f_rf, f_if, amplitude=None):
     if abs(bin_) == 0:
         raise MeasurementError(f"no I + jQ output at {f_if:g} Hz")
     return measure.db20(abs(bin_) / source_of(record, f_rf, amplitude))
+
+
+def offset_gains(time, port_v, port_i, complex_signal, flo, offsets, amplitude, start, stop):
+    """Gain in dB from the source to I + jQ at each offset, from one record holding a tone at each."""
+    sources = measure.source_tones(time, port_v, port_i, [flo + offset for offset in offsets], amplitude, start, stop)
+    gains = {}
+    for offset, source in zip(offsets, sources):
+        bin_ = abs(measure.complex_bin(time, complex_signal, offset, start, stop))
+        if bin_ == 0:
+            raise MeasurementError(f"no I + jQ output at {offset:g} Hz")
+        gains[offset] = measure.db20(bin_ / source)
+    return gains
 
 
 def rejection_db(wanted_db, upper_db, lower_db):
@@ -369,6 +383,26 @@ def figures(params, folder, jobs=JOBS, steps=STEPS):
             folder, f"iip3_{level:+g}dBm", steps, IIP3_SETTLE)
         for amplitude, level in zip(amplitudes, IIP3_DBM)])
     result.update(two_tone_iip3(records, amplitudes, flo, result["model_gain_db"]))
+
+    # each nonlinearity alone at the level of the figure: the buffer without its polynomial and
+    # clip, then the LNA's branches without theirs
+    level = min(IIP3_DBM, key=lambda dbm: abs(dbm - result["iip3_tone_dbm"]))
+    alone = {"lna": dict(params, k2_buffer=0.0, k3_buffer=0.0, i_buffer=1e3),
+             "buffer": dict(params, g2_cg=0.0, g3_cg=0.0, g2_cs=0.0, g3_cs=0.0)}
+    tones = [(flo + IIP3_OFFSETS[0], amplitude_at(level)), (flo + IIP3_OFFSETS[1], amplitude_at(level))]
+    records = parallel(jobs, [lambda part=part: run_model(alone[part], tones, folder, f"iip3_{part}", steps, IIP3_SETTLE)
+                              for part in alone])
+    f_im3 = 2 * IIP3_OFFSETS[0] - IIP3_OFFSETS[1]
+    for part, record in zip(alone, records):
+        im3 = im3_referred_dbm(record, flo, f_im3, result["model_gain_db"])
+        result[f"im3_{part}_dbm"] = im3
+        result[f"oob_iip3_{part}_dbm"] = iip3_dbm(result["iip3_tone_dbm"], im3)
+
+    record = run_model(params, [(flo + offset, SMALL_AMPLITUDE) for offset in BLOCKER_OFFSETS], folder, "offsets",
+                       steps)
+    gains = offset_gains(record.time, record.port_v, record.port_i, record.complex, flo, BLOCKER_OFFSETS,
+                         SMALL_AMPLITUDE, record.start, record.stop)
+    result.update({f"model_offset_p{offset / 1e6:g}_db": gain for offset, gain in gains.items()})
     return result
 
 

@@ -4,7 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from texwur import blocks, measure, nf
+from texwur import blocks, measure, model, nf
+from texwur.benches import complete
 
 # printed beside the figures, in the units of the datasheet
 PARAMETER_UNITS = {
@@ -12,8 +13,52 @@ PARAMETER_UNITS = {
     "r_lna": ("ohm", 1), "gm_cg": ("ms", 1e3), "r_cg": ("ohm", 1), "c_cg": ("pf", 1e12),
     "gm_cs": ("ms", 1e3), "r_cs": ("ohm", 1), "c_cs": ("pf", 1e12), "c_couple": ("pf", 1e12),
     "c_sw": ("pf", 1e12), "r_mixer": ("ohm", 1), "c_mx": ("pf", 1e12), "r_buffer": ("ohm", 1),
+    "r_branch": ("ohm", 1), "c_branch": ("pf", 1e12),
     "k_buffer": ("", 1), "i_buffer": ("ua", 1e6), "r_b": ("ohm", 1), "c_b": ("pf", 1e12),
 }
+
+
+# The wanted tone and one small tone at each blocker offset, in series at the source. The
+# only product that falls on a measured bin is the 52 and 102 MHz pair's IM3 at 2 MHz, about
+# 110 dB below the wanted tone at this level.
+CHAIN = """\
+texwur chain for the model's comparison, in band and at the blocker offsets
+{common}
+vwant rf_src tone1 sin(0 {{amp}} {{flo+f_if}})
+{blockers}
+.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vport)
+.control
+set num_threads=1
+set numdgt=12
+print flo f_if amp tstop window > model_chain_stimulus.txt
+tran 40p $&tstop
+wrdata model_chain.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vport)
+.endc
+.end
+"""
+
+
+def chain_deck(common, offsets=model.BLOCKER_OFFSETS):
+    nodes = [f"tone{k + 1}" for k in range(len(offsets))] + ["0"]
+    blockers = "\n".join(f"vblock{k + 1} {nodes[k]} {nodes[k + 1]} sin(0 {{amp}} {{flo+{offset:.9g}}})"
+                          for k, offset in enumerate(offsets))
+    return CHAIN.format(common=common, blockers=blockers)
+
+
+def chain_gains(folder, flo):
+    """The transistors' gain to I at f_LO + f_IF and to I + jQ at each blocker offset, from one record."""
+    values = measure.read_printed(folder / "model_chain_stimulus.txt", ["flo", "f_if", "amp", "tstop", "window"])
+    if abs(values["flo"] / flo - 1) > 1e-9:
+        raise measure.MeasurementError(f"the chain ran at {values['flo']:g} Hz, the corner asks {flo:g} Hz")
+    time, (ip, in_, qp, qn, port_v, port_i) = measure.read_wrdata(folder / "model_chain.txt", 6)
+    complete(time, values["tstop"])
+    start, stop = time[-1] - values["window"], time[-1]
+    wanted = flo + values["f_if"]
+    source = measure.source_tones(time, port_v, port_i, [wanted], values["amp"], start, stop)[0]
+    gain = measure.tone_amplitude(time, ip - in_, values["f_if"], start, stop) / source
+    offsets = model.offset_gains(time, port_v, port_i, (ip - in_) + 1j * (qp - qn), flo, model.BLOCKER_OFFSETS,
+                                 values["amp"], start, stop)
+    return measure.db20(gain), offsets, values
 
 
 def model_figures(params_path, folder):
@@ -40,10 +85,8 @@ def main():
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
 
     # TRANSISTORS
-    common = nf.chain_common(folder, "model_chain", header, netlist)
-    gain, values = nf.conversion_gain(folder, "model_chain", common)
-    if abs(values["flo"] / flo - 1) > 1e-9:
-        raise measure.MeasurementError(f"the chain ran at {values['flo']:g} Hz, the corner asks {flo:g} Hz")
+    nf.run(folder, "model_chain", chain_deck(nf.chain_common(folder, "model_chain", header, netlist)))
+    transistor_db, transistor_offsets, values = chain_gains(folder, flo)
 
     # BLOCK PARAMETERS
     params = blocks.parameters(folder, header, netlist, flo, values["f_if"])
@@ -53,8 +96,14 @@ def main():
 
     # MODEL
     figures = model_figures(params_path, folder)
-    figures["transistor_gain_db"] = measure.db20(gain)
-    figures["gain_error_db"] = measure.gain_error_db(figures["model_gain_db"], figures["transistor_gain_db"])
+    figures["transistor_gain_db"] = transistor_db
+    figures["gain_error_db"] = measure.gain_error_db(figures["model_gain_db"], transistor_db)
+    errors = []
+    for offset, gain in transistor_offsets.items():
+        label = f"p{offset / 1e6:g}"
+        figures[f"transistor_offset_{label}_db"] = gain
+        errors.append(measure.gain_error_db(figures[f"model_offset_{label}_db"], gain))
+    figures["offset_error_db"] = max(errors)
 
     for name, (unit, scale) in PARAMETER_UNITS.items():
         figures[f"param_{name}_{unit}" if unit else f"param_{name}"] = params[name] * scale
