@@ -11,7 +11,7 @@ module texwur (
   input  real  gm_cg, g2_cg, g3_cg, r_cg, c_cg,
   input  real  gm_cs, g2_cs, g3_cs, r_cs, c_cs,
   input  real  c_couple, c_sw, r_mixer, c_mx,
-  input  real  r_buffer, r_branch, c_branch, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, c_load,
+  input  real  r_buffer, r_branch, c_branch, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, r_top, c_load,
   input  real  v_source,
   output real  v_rf,
   output real  i_rf,
@@ -40,13 +40,13 @@ module texwur (
     .g_p, .j_p, .g_n, .j_n, .i_i_p, .i_i_n, .i_q_p, .i_q_n);
 
   // BUFFERS
-  texwur_buffer buffer_i_p (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .c_load,
+  texwur_buffer buffer_i_p (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .r_top, .c_load,
                             .i_in(i_i_p), .v_out(bb_ip));
-  texwur_buffer buffer_i_n (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .c_load,
+  texwur_buffer buffer_i_n (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .r_top, .c_load,
                             .i_in(i_i_n), .v_out(bb_in));
-  texwur_buffer buffer_q_p (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .c_load,
+  texwur_buffer buffer_q_p (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .r_top, .c_load,
                             .i_in(i_q_p), .v_out(bb_qp));
-  texwur_buffer buffer_q_n (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .c_load,
+  texwur_buffer buffer_q_n (.out, .dt, .k_buffer, .k2_buffer, .k3_buffer, .i_buffer, .r_b, .c_b, .r_top, .c_load,
                             .i_in(i_q_n), .v_out(bb_qn));
 
 endmodule

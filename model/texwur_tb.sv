@@ -9,7 +9,7 @@ module texwur_tb;
   real gm_cg, g2_cg, g3_cg, r_cg, c_cg;
   real gm_cs, g2_cs, g3_cs, r_cs, c_cs;
   real c_couple, c_sw, r_mixer, c_mx;
-  real r_buffer, r_branch, c_branch, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, c_load;
+  real r_buffer, r_branch, c_branch, k_buffer, k2_buffer, k3_buffer, i_buffer, r_b, c_b, r_top, c_load;
   int  steps, decimation, tones, count, last, file, skip;
   string record;
 
@@ -63,6 +63,7 @@ module texwur_tb;
     need("i_buffer", i_buffer);
     need("r_b", r_b);
     need("c_b", c_b);
+    need("r_top", r_top);
     need("c_load", c_load);
     if (!$value$plusargs("steps=%d", steps)) steps = 128;
     if (!$value$plusargs("decimation=%d", decimation)) decimation = 4;

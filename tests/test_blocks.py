@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from texwur import blocks, datasheet, nf
+from texwur import blocks, datasheet, measure, nf
 from texwur.measure import MeasurementError
 
 F_LO, F_IF = 868e6, 2e6
@@ -112,7 +112,14 @@ def test_branch_shape_at_its_pole_and_far_from_it():
     assert blocks.branch_admittance(1e5, 1e-8) == pytest.approx(1e-3j, abs=1e-6)
 
 
-def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, k_buffer=0.9, r_b=3900.0, c_b=10.5e-12, **node):
+def output_z(omega, r_b=3900.0, c_b=10.5e-12, r_top=105.0):
+    # R_B || C_B, then the load switch to vdd, beside the detector's 1 pF
+    across = r_b / (1 + 1j * omega * r_b * c_b)
+    return 1 / (1j * omega * blocks.DETECTOR_LOAD + 1 / (across + r_top))
+
+
+def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, k_buffer=0.9, r_b=3900.0, c_b=10.5e-12, r_top=105.0,
+                 **node):
     z_couple, z_sw = 1 / (1j * OMEGA_RF * c_couple), 1 / (1j * OMEGA_RF * c_sw)
     s_i = 1.0 / (z_couple + z_sw)
     rf = {"s_p": 1.0, "s_sw": s_i * z_sw, "s_i": s_i}
@@ -120,8 +127,8 @@ def mixer_points(r_mixer=15.0, c_couple=10e-12, c_sw=0.25e-12, k_buffer=0.9, r_b
     for omega in BUFFER_OMEGAS:
         y_in = buffer_admittance(omega, **node)
         resistive = y_in - 1j * omega * node.get("c_mx", 11e-12)
-        y_out = 1 / r_b + 1j * omega * (c_b + blocks.DETECTOR_LOAD)
-        buffer[omega] = {"i_ip": 1 / y_in, "o_out": 1 / y_out, "i_out": k_buffer * resistive / y_in / y_out}
+        z_out = output_z(omega, r_b, c_b, r_top)
+        buffer[omega] = {"i_ip": 1 / y_in, "o_out": z_out, "i_out": k_buffer * resistive / y_in * z_out}
     dc = {"v(ipm)": 0.45, "v(xmixm.sw_p)": 0.45 + r_mixer * blocks.DRIVE_CURRENT}
     return dc, rf, buffer[OMEGA_IF], buffer
 
@@ -131,7 +138,7 @@ def test_mixer_parameters_read_a_known_mixer():
     found = blocks.mixer_parameters(dc, rf, low, OMEGA_RF, OMEGA_IF, buffer)
     expected = {"r_mixer": 15.0, "c_couple": 10e-12, "c_sw": 0.25e-12, "r_buffer": 320.0, "r_branch": 900.0,
                 "c_branch": 12e-9 / 900.0, "c_mx": 11e-12, "k_buffer": 0.9, "r_b": 3900.0, "c_b": 10.5e-12,
-                "c_load": 1e-12}
+                "r_top": 105.0, "c_load": 1e-12}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-4, abs=0), name
 
@@ -164,6 +171,29 @@ def test_buffer_input_fit_needs_three_rising_frequencies():
         blocks.buffer_input(BUFFER_OMEGAS[:2], [buffer_admittance(omega) for omega in BUFFER_OMEGAS[:2]])
     with pytest.raises(MeasurementError):
         blocks.buffer_input(BUFFER_OMEGAS[::-1], [buffer_admittance(omega) for omega in BUFFER_OMEGAS[::-1]])
+
+
+@pytest.mark.parametrize("output", [dict(r_top=40.0), dict(r_b=2500.0, c_b=20e-12, r_top=220.0)])
+def test_buffer_output_fit_finds_other_loads(output):
+    impedances = [output_z(omega, **output) for omega in BUFFER_OMEGAS]
+    r_b, c_b, r_top = blocks.buffer_output(BUFFER_OMEGAS, impedances, blocks.DETECTOR_LOAD)
+    assert r_b == pytest.approx(output.get("r_b", 3900.0), rel=1e-4)
+    assert c_b == pytest.approx(output.get("c_b", 10.5e-12), rel=1e-4)
+    assert r_top == pytest.approx(output["r_top"], rel=1e-3)
+
+
+def test_buffer_output_fit_fails_where_the_shape_does_not_hold():
+    impedances = [output_z(omega) for omega in BUFFER_OMEGAS]
+    impedances[3] *= 1.4
+    with pytest.raises(MeasurementError, match="fits"):
+        blocks.buffer_output(BUFFER_OMEGAS, impedances, blocks.DETECTOR_LOAD)
+    with pytest.raises(MeasurementError):
+        blocks.buffer_output(BUFFER_OMEGAS[:2], impedances[:2], blocks.DETECTOR_LOAD)
+
+
+def test_output_impedance_falls_to_the_switch_above_the_pole():
+    assert abs(blocks.output_impedance(2 * math.pi * 1e3, 3900.0, 10.5e-12, 105.0, 1e-12)) == pytest.approx(4005.0, rel=1e-3)
+    assert abs(blocks.output_impedance(2 * math.pi * 10e9, 3900.0, 10.5e-12, 105.0, 0.0)) == pytest.approx(105.0, rel=1e-3)
 
 
 def test_a_buffer_read_with_c_mx_alone_at_the_if_reads_its_capacitance_high():
@@ -249,8 +279,8 @@ def test_supply_network_feeds_every_block_through_the_package():
 
 
 def test_available_power_of_a_known_source():
-    assert datasheet.available_dbm(0.02) == pytest.approx(-30.0, abs=1e-9)
-    assert datasheet.available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
+    assert measure.available_dbm(0.02) == pytest.approx(-30.0, abs=1e-9)
+    assert measure.available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
 
 
 # BUFFER POLYNOMIAL

@@ -48,8 +48,8 @@ def test_rejection_takes_the_larger_unwanted_gain_in_either_order():
 
 
 def test_available_power():
-    assert model.available_dbm(2.0) == pytest.approx(10.0)
-    assert model.available_dbm(model.amplitude_at(-7.5)) == pytest.approx(-7.5)
+    assert measure.available_dbm(2.0) == pytest.approx(10.0)
+    assert measure.available_dbm(model.amplitude_at(-7.5)) == pytest.approx(-7.5)
 
 
 # COMPRESSION
@@ -92,11 +92,11 @@ def test_iip3_from_a_known_cubic():
     records, amplitudes = zip(*(two_tone(level, cube, gain, image=3 * cube) for level in (-10.0, -5.0)))
     result = model.two_tone_iip3(records, amplitudes, F_LO, 20 * math.log10(gain))
     amplitude = amplitudes[0]
-    im3_in = model.available_dbm(cube * amplitude ** 3 / gain)
+    im3_in = measure.available_dbm(cube * amplitude ** 3 / gain)
     assert result["im3_input_dbm"] == pytest.approx(im3_in, abs=0.01)
     assert result["oob_iip3_dbm"] == pytest.approx(-10 + (-10 - im3_in) / 2, abs=0.01)
     # the referred IM3 equals the tone where A^2 = gain/cube
-    expected = model.available_dbm(math.sqrt(gain / cube))
+    expected = measure.available_dbm(math.sqrt(gain / cube))
     assert result["oob_iip3_dbm"] == pytest.approx(expected, abs=0.01)
     assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
@@ -139,7 +139,7 @@ def test_iip3_takes_the_first_pair_that_grows_as_the_cube():
         amplitudes.append(amplitude)
     result = model.two_tone_iip3(records, amplitudes, F_LO, 20 * math.log10(gain))
     assert result["iip3_tone_dbm"] == pytest.approx(-15.0, abs=0.01)
-    assert result["oob_iip3_dbm"] == pytest.approx(model.available_dbm(math.sqrt(gain / cube)), abs=0.01)
+    assert result["oob_iip3_dbm"] == pytest.approx(measure.available_dbm(math.sqrt(gain / cube)), abs=0.01)
 
 
 # RECORDS AND PARAMETERS
@@ -343,7 +343,8 @@ KNOWN = dict(flo=868e6, r_source=50.0, c_in=1e-6, c_x=1e-18, r_bank=1e9, c_bb=80
              gm_cg=0.02, g2_cg=0.0, g3_cg=0.0, r_cg=1e9, c_cg=1e-18,
              gm_cs=-0.02, g2_cs=0.0, g3_cs=0.0, r_cs=1e9, c_cs=1e-18,
              c_couple=1e-6, c_sw=1e-18, r_mixer=1.0, c_mx=200e-12, r_buffer=300.0, r_branch=1e12, c_branch=1e-18,
-             k_buffer=0.9, k2_buffer=0.0, k3_buffer=0.0, i_buffer=1.0, r_b=1000.0, c_b=20e-12, c_load=1e-12)
+             k_buffer=0.9, k2_buffer=0.0, k3_buffer=0.0, i_buffer=1.0, r_b=1000.0, c_b=20e-12, r_top=1e-6,
+             c_load=1e-12)
 
 
 def known_gain_db(params, f_if=2e6):

@@ -264,6 +264,48 @@ def buffer_input(omegas, admittances):
     return g0, g1, tau, c_node
 
 
+def output_impedance(omega, r_b, c_b, r_top, c_load):
+    """A buffer's output: R_B || C_B in series with the load switch's R_top, beside C_load."""
+    return 1 / (1j * omega * c_load + 1 / (r_top + r_b / (1 + 1j * omega * r_b * c_b)))
+
+
+def _fit_output(omegas, impedances, c_load, r_top):
+    """R_B and C_B that meet the first point exactly for this R_top, and the largest error elsewhere."""
+    branch = 1 / (1 / impedances[0] - 1j * omegas[0] * c_load) - r_top
+    r_b, c_b = 1 / (1 / branch).real, (1 / branch).imag / omegas[0]
+    fitted = output_impedance(omegas, r_b, c_b, r_top, c_load)
+    return r_b, c_b, float(np.max(np.abs(fitted - impedances) / np.abs(impedances)))
+
+
+def buffer_output(omegas, impedances, c_load):
+    """R_B, C_B and R_top of a buffer's output impedance, the IF's point first.
+
+    C_B returns to vdd through the load switch, so above the pole the output
+    falls to R_top rather than to zero. R_top is searched and refined; R_B
+    and C_B then follow from the IF's point.
+    """
+    omegas, impedances = np.asarray(omegas, float), np.asarray(impedances, complex)
+    if omegas.size < 3 or np.any(np.diff(omegas) <= 0) or not np.all(np.isfinite(impedances)):
+        raise measure.MeasurementError("the buffer's output needs at least three rising frequencies")
+    grid = np.linspace(0.0, abs(impedances[-1]), 1001)
+    errors = [_fit_output(omegas, impedances, c_load, r_top)[2] for r_top in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(60):
+        a, b = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if _fit_output(omegas, impedances, c_load, a)[2] < _fit_output(omegas, impedances, c_load, b)[2]:
+            high = b
+        else:
+            low = a
+    r_top = (low + high) / 2
+    r_b, c_b, error = _fit_output(omegas, impedances, c_load, r_top)
+    if error > BUFFER_FIT:
+        raise measure.MeasurementError(f"the buffer's output fits its impedance only within {100 * error:.1f} %")
+    if not (r_b > 0 and c_b > 0 and r_top > 0):
+        raise measure.MeasurementError(f"the buffer's output fit gives R_B {r_b:.4g}, C_B {c_b:.4g}, R_top {r_top:.4g}")
+    return r_b, c_b, r_top
+
+
 def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if, points_buffer):
     """Mixer and buffer parameters. points_buffer maps each angular frequency of the buffer's
     input fit to its points, the IF's among them."""
@@ -272,14 +314,14 @@ def mixer_parameters(dc, points_rf, points_if, omega_rf, omega_if, points_buffer
     c_sw = (points_rf["s_i"] / points_rf["s_sw"]).imag / omega_rf
     omegas = sorted(points_buffer)
     g0, g1, tau, c_node = buffer_input(omegas, [1 / points_buffer[omega]["i_ip"] for omega in omegas])
-    y_out = 1 / points_if["o_out"]
+    r_b, c_b, r_top = buffer_output(omegas, [points_buffer[omega]["o_out"] for omega in omegas], DETECTOR_LOAD)
     # the output current over the current into the buffer, the node's capacitance left out
     into_buffer = points_if["i_ip"] * (g0 + g1 * branch_admittance(omega_if, tau))
-    k_buffer = abs(points_if["i_out"] * y_out / into_buffer)
+    k_buffer = abs(points_if["i_out"] / points_if["o_out"] / into_buffer)
     found = {
         "r_mixer": r_mixer, "c_couple": c_couple, "c_sw": c_sw,
         "r_buffer": 1 / g0, "r_branch": 1 / g1, "c_branch": tau * g1, "c_mx": c_node, "k_buffer": k_buffer,
-        "r_b": 1 / y_out.real, "c_b": y_out.imag / omega_if - DETECTOR_LOAD, "c_load": DETECTOR_LOAD,
+        "r_b": r_b, "c_b": c_b, "r_top": r_top, "c_load": DETECTOR_LOAD,
     }
     for name, value in found.items():
         if not value > 0:
@@ -324,10 +366,10 @@ def parameters(folder, header, netlist, flo, f_if):
     found.update(lna)
     found.update(bank(rf, low, omega_rf, omega_if))
     found.update(mixer_parameters(dc, rf, low, omega_rf, omega_if, buffer_points))
-    # R_B and the load switch together make r_b, from vdd to the output
+    # R_B and the load switch's R_top in series, from vdd to the output
     injected, (out, supply) = measure.read_wrdata(folder / "blocks_buffer.txt", 2)
     found["k2_buffer"], found["k3_buffer"], found["i_buffer"] = buffer_polynomial(
-        injected, (supply - out) / found["r_b"], found["k_buffer"])
+        injected, (supply - out) / (found["r_b"] + found["r_top"]), found["k_buffer"])
 
     # The lna alone starts from its operating point, so its coupling networks
     # settle within 0.1 us.

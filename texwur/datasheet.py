@@ -185,15 +185,35 @@ def compression():
     if abs(source / level - 1) > 0.02:
         raise measure.MeasurementError(f"source amplitude {source:g} V against {level:g} V in the deck")
     gain = measure.tone_amplitude(time, ip - in_, f_if, start, stop) / source
-    benches.report({"level_dbm": available_dbm(source), "gain_db": measure.db20(gain)})
+    benches.report({"level_dbm": measure.available_dbm(source), "gain_db": measure.db20(gain)})
 
 
-def available_dbm(amplitude, resistance=measure.SOURCE_OHMS):
-    """Available power of a source of open-circuit amplitude A, A^2 / 8R, in dBm."""
-    return 10 * np.log10(amplitude ** 2 / (8 * resistance) / 1e-3)
+# OUT-OF-BAND IIP3
+
+IIP3_OFFSETS = (52e6, 102e6)
 
 
-COMMANDS = {"sweep": sweep, "supply": supply, "compression": compression}
+def iip3():
+    """IM3 at f_LO + f_IF from two tones at f_LO + 52 and 102 MHz, referred through the in-band gain."""
+    folder, vdd = benches.environment()
+    flo, f_if, amplitude, level, tstop, window = benches.stimulus(folder, "flo", "f_if", "amp", "level", "tstop",
+                                                                   "window")
+    if 2 * IIP3_OFFSETS[0] - IIP3_OFFSETS[1] != f_if:
+        raise measure.MeasurementError(f"the tones' IM3 does not fall at f_IF = {f_if:g} Hz")
+    time, (ip, in_, qp, qn, port_v, port_i) = measure.read_wrdata(folder / "iip3.txt", 6)
+    benches.complete(time, tstop)
+    start, stop = time[-1] - window, time[-1]
+    baseband = (ip - in_) + 1j * (qp - qn)
+    tones = measure.source_tones(time, port_v, port_i, [flo + offset for offset in IIP3_OFFSETS], level, start, stop)
+    reference = measure.source_tones(time, port_v, port_i, [flo - f_if], amplitude, start, stop)[0]
+    gain = abs(measure.complex_bin(time, baseband, -f_if, start, stop)) / reference
+    im3 = abs(measure.complex_bin(time, baseband, f_if, start, stop)) / gain
+    tone_dbm, im3_dbm = measure.available_dbm(sum(tones) / 2), measure.available_dbm(im3)
+    benches.report({"tone_dbm": tone_dbm, "gain_db": measure.db20(gain), "im3_input_dbm": im3_dbm,
+                    "iip3_dbm": tone_dbm + (tone_dbm - im3_dbm) / 2})
+
+
+COMMANDS = {"sweep": sweep, "supply": supply, "compression": compression, "iip3": iip3}
 
 if __name__ == "__main__":
     try:

@@ -93,6 +93,14 @@ def source_tones(time, voltage, current, tones, amplitude, start, stop, toleranc
     return found
 
 
+def available_dbm(amplitude, resistance=SOURCE_OHMS):
+    """Available power of a source of open-circuit amplitude A, A^2 / 8R, in dBm."""
+    _finite(amplitude=amplitude)
+    if amplitude <= 0:
+        raise MeasurementError(f"amplitude {amplitude:g} V has no power")
+    return 10 * math.log10(amplitude ** 2 / (8 * resistance) / 1e-3)
+
+
 # PORT MATCH
 
 def s11_db(time, voltage, current, freq, start, stop, reference=SOURCE_OHMS):

@@ -19,7 +19,7 @@ BANK_SOURCES = [ROOT / "model" / f"{name}.sv" for name in ("texwur_lo", "texwur_
 PARAMETERS = ("flo", "r_source", "c_in", "c_x", "r_bank", "c_bb", "r_lna",
               "gm_cg", "g2_cg", "g3_cg", "r_cg", "c_cg",
               "gm_cs", "g2_cs", "g3_cs", "r_cs", "c_cs",
-              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "r_branch", "c_branch", "k_buffer", "k2_buffer", "k3_buffer", "i_buffer", "r_b", "c_b", "c_load")
+              "c_couple", "c_sw", "r_mixer", "c_mx", "r_buffer", "r_branch", "c_branch", "k_buffer", "k2_buffer", "k3_buffer", "i_buffer", "r_b", "c_b", "r_top", "c_load")
 SIGNED = {"gm_cg", "g2_cg", "g3_cg", "gm_cs", "g2_cs", "g3_cs", "k2_buffer", "k3_buffer"}
 
 STEPS = 128                              # time steps per LO period
@@ -98,11 +98,6 @@ def load_parameters(path):
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from None
     return check_parameters(params)
-
-
-def available_dbm(amplitude):
-    """Available power of a 50-ohm source of open-circuit amplitude, in dBm."""
-    return 10 * math.log10(amplitude ** 2 / (8 * measure.SOURCE_OHMS) / 1e-3)
 
 
 def amplitude_at(dbm):
@@ -274,7 +269,7 @@ def im3_referred_dbm(record, f_lo, f_if, gain_db):
     bin_ = abs(measure.complex_bin(record.time, record.complex, f_if, record.start, record.stop))
     if bin_ == 0:
         raise MeasurementError("no IM3 product at the IF")
-    return available_dbm(bin_ / 10 ** (gain_db / 20))
+    return measure.available_dbm(bin_ / 10 ** (gain_db / 20))
 
 
 def iip3_dbm(tone_dbm, im3_dbm):
@@ -308,7 +303,7 @@ def two_tone_iip3(records, amplitudes, f_lo, gain_db, offsets=IIP3_OFFSETS):
     tones_dbm, im3s_dbm = [], []
     for record, amplitude in zip(records, amplitudes):
         found = measure.source_tones(record.time, record.port_v, record.port_i, [f1, f2], amplitude, record.start, record.stop)
-        tones_dbm.append(available_dbm(sum(found) / 2))
+        tones_dbm.append(measure.available_dbm(sum(found) / 2))
         im3s_dbm.append(im3_referred_dbm(record, f_lo, f_im3, gain_db))
     if len(tones_dbm) < 2:
         raise MeasurementError("IIP3 needs at least two levels")

@@ -14,7 +14,7 @@ PARAMETER_UNITS = {
     "gm_cs": ("ms", 1e3), "r_cs": ("ohm", 1), "c_cs": ("pf", 1e12), "c_couple": ("pf", 1e12),
     "c_sw": ("pf", 1e12), "r_mixer": ("ohm", 1), "c_mx": ("pf", 1e12), "r_buffer": ("ohm", 1),
     "r_branch": ("ohm", 1), "c_branch": ("pf", 1e12),
-    "k_buffer": ("", 1), "i_buffer": ("ua", 1e6), "r_b": ("ohm", 1), "c_b": ("pf", 1e12),
+    "k_buffer": ("", 1), "i_buffer": ("ua", 1e6), "r_b": ("ohm", 1), "c_b": ("pf", 1e12), "r_top": ("ohm", 1),
 }
 
 
