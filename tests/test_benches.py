@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from texwur import benches
+from texwur import benches, datasheet
 from texwur.measure import MeasurementError
 
 F_LO = 868e6
@@ -220,3 +220,37 @@ def test_front_post_fails_without_its_record(tmp_path, monkeypatch, capsys):
     write_stimulus(tmp_path, flo=F_LO, f_if=F_IF, probe=1e-3, tstop=STOP, window=WINDOW)
     with pytest.raises(MeasurementError):
         run_post(benches.front, tmp_path, monkeypatch, capsys)
+
+
+# OUT-OF-BAND IIP3 FOR THE DATASHEET
+
+def iip3_record(folder, gain_db=25.0, im3_input_dbm=-110.0, level=0.02, stop=2.3e-6, far=102e6):
+    """Two tones and a reference below the LO, with a known gain and a known input-referred IM3."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    emf = (level * np.cos(2 * math.pi * (F_LO + 52e6) * time) + level * np.cos(2 * math.pi * (F_LO + far) * time + 0.4)
+           + AMPLITUDE * np.cos(2 * math.pi * (F_LO - F_IF) * time + 1.0))
+    gain = 10 ** (gain_db / 20)
+    im3 = math.sqrt(8 * 50 * 1e-3 * 10 ** (im3_input_dbm / 10))
+    z = gain * AMPLITUDE * np.exp(-1j * (2 * math.pi * F_IF * time + 1.0)) + gain * im3 * np.exp(2j * math.pi * F_IF * time)
+    write_wrdata(folder / "iip3.txt", time, [np.real(z) / 2, -np.real(z) / 2, np.imag(z) / 2, -np.imag(z) / 2,
+                                             emf / 2, emf / 100])
+    write_stimulus(folder, flo=F_LO, f_if=F_IF, amp=AMPLITUDE, level=level, tstop=2.3e-6, window=WINDOW)
+
+
+@pytest.mark.parametrize("im3_dbm", [-110.0, -95.0])
+def test_iip3_post_reads_a_known_product(tmp_path, monkeypatch, capsys, im3_dbm):
+    iip3_record(tmp_path, im3_input_dbm=im3_dbm)
+    figures = run_post(datasheet.iip3, tmp_path, monkeypatch, capsys)
+    assert figures["tone_dbm"] == pytest.approx(-30.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(25.0, abs=0.01)
+    assert figures["im3_input_dbm"] == pytest.approx(im3_dbm, abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(-30.0 + (-30.0 - im3_dbm) / 2, abs=0.05)
+
+
+def test_iip3_post_fails_on_moved_tones_or_a_cut_record(tmp_path, monkeypatch, capsys):
+    iip3_record(tmp_path, far=101e6)
+    with pytest.raises(MeasurementError):
+        run_post(datasheet.iip3, tmp_path, monkeypatch, capsys)
+    iip3_record(tmp_path, stop=2.0e-6)
+    with pytest.raises(MeasurementError):
+        run_post(datasheet.iip3, tmp_path, monkeypatch, capsys)
