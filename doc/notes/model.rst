@@ -23,13 +23,13 @@ Blocks
    * - ``texwur_lna``
      - the source resistance and C_in into X, c_x and r_lna at X, the CG branch into lna_p and the CS branch into lna_n
    * - ``texwur_mixer``
-     - C_couple from each LNA output to sw_p and sw_n (c_sw to ground), eight switches of R_mixer, C_mx at i_p, i_n, q_p and q_n
+     - C_couple from each LNA output to sw_p and sw_n (c_sw to ground), eight switches of R_mixer, and at each of i_p, i_n, q_p and q_n the node's C_mx and its buffer's input (r_buffer, with r_branch in series with c_branch beside it)
    * - ``texwur_buffer``
-     - input resistance r_buffer to AC ground, current gain k_buffer with its polynomial and its clip at the bias current, output pole R_B with C_B + c_load
+     - current gain k_buffer on the current into its input, with its polynomial and its clip at the bias current, into R_B || C_B, which returns through the load switch's r_top, beside c_load
    * - ``texwur``
      - the top level that wires the blocks
    * - ``texwur_tb``
-     - testbench: parameters and up to two source tones from plusargs, the time steps, the record
+     - testbench: parameters and up to four source tones from plusargs, the time steps, the record
    * - ``texwur_bank_tb``
      - the bank alone, fed by a Norton source with r_lna across it
 
@@ -41,11 +41,15 @@ The equations are those of the circuit:
 - The mixer's map is that of the circuit. sw_p reaches i_p, q_n, i_n and q_p
   on phases 0 to 3, and sw_n the opposite output, so a tone above the LO
   comes out at a positive frequency of I + jQ.
-- A buffer takes i = v_in/r_buffer into its input and gives
-  p = k_buffer*i + k2_buffer*i^2 + k3_buffer*i^3 to its load, clipped at its
-  bias current by i_out = p/(1 + (p/i_buffer)^8)^(1/8). Its output is v_out
-  with (C_B + c_load) dv_out/dt = i_out - v_out/R_B, so current into its
-  input raises its output. The eighth-power knee bends the current by less
+- A buffer's input is r_buffer to AC ground with a series r_branch and
+  c_branch beside it. A common-gate input's conductance rises above its
+  load's pole, because the load's voltage no longer opposes the device's
+  current there, and the branch carries that rise. The current i into
+  r_buffer and the branch gives p = k_buffer*i + k2_buffer*i^2 +
+  k3_buffer*i^3 to the load, clipped at the bias current by
+  i_out = p/(1 + (p/i_buffer)^8)^(1/8). The load is R_B || C_B in series
+  with r_top (the hvt load switch) to AC ground, with c_load at the output,
+  so current into the input raises the output. The eighth-power knee bends the current by less
   than 0.5 % up to 70 % of i_buffer, where the buffer's own dc sweep is
   still close to its cubic, and clips it beyond, where the device's drain
   current runs out.
@@ -109,6 +113,72 @@ current (v + 50*i). Each run carries one tone unless stated.
   the blockers' baseband current.
 - ``gain_sweep(params, offsets, folder)`` gives the gain to I + jQ for one
   tone at each offset from f_LO, read at the signed offset.
+
+The buffer against offset
+-------------------------
+
+The first model read C_mx as Im(Y)/w of the buffer node at 2 MHz. That
+gave 21 pF against the drawn 10 pF, because at the IF the buffer's input
+carries the reactive part of its load's pole, and the model fell 5 to 8 dB
+below the transistors at 50 to 100 MHz offset. The block simulations now
+take the node's admittance at 2, 20, 52 and 102 MHz and fit
+Y = G0 + G1 jwt/(1 + jwt) + jwC to it (``blocks.buffer_input``), and the
+output impedance at the same points to R_B || C_B in series with r_top,
+beside the detector's 1 pF (``blocks.buffer_output``). At tt, 868 MHz the
+fits gave C_mx 10.3 pF, r_buffer 324 ohm, r_branch 2.14 kohm with 11.1 pF,
+R_B 3.80 kohm, C_B 11.0 pF and r_top 105 ohm, and met every point within
+1 % (the records of the model bench at tt, 868 MHz, at d43e719).
+
+The model bench holds the model to the transistors at f_LO + 20, 52 and
+102 MHz, one small tone at each in one record on either side, as the
+project row model_offset_agreement (at most 1 dB at tt, 868 MHz). It is
+not met yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - +20 MHz
+     - +52 MHz
+     - +102 MHz
+     - Run
+   * - transistors
+     - 8.78 dB
+     - -1.03 dB
+     - -7.91 dB
+     - model bench, tt, 868 MHz, at d43e719
+   * - 1: C_mx and the input branch from the fit
+     - 7.95 dB
+     - -3.03 dB
+     - -11.22 dB
+     - the same run
+   * - 2: and the load switch's r_top in the output
+     - 7.84 dB
+     - -2.68 dB
+     - -9.60 dB
+     - the model alone, on that run's block records with the fit of 84407c7
+   * - 3: and a dead time of 4 steps (36 ps) in each phase
+     - 8.16 dB
+     - -2.06 dB
+     - -9.00 dB
+     - the same, with a trial LO module that was not kept
+
+With the buffer fitted within 1 % at every offset, the remaining 1 to
+1.7 dB lies ahead of the mixer. The model's phases are ideal 25 % windows,
+while the transistors' bank and mixer switches are off for about 30 ps
+between phases and turn on and off over their edges, so the bank filters
+less out of band. A dead time of 36 ps closed about 0.6 dB of it and raised
+the in-band gain 0.27 dB. Measuring the dead time and the edges at the run's
+corner and giving them to the model is the next attempt.
+
+The transistors' own out-of-band IIP3 came from ``datasheet/iip3.sp`` at
+tt, 868 MHz (the datasheet's iip3 bench at 84407c7): +2.35 dBm at
+-33 dBm per tone and +1.66 dBm at -27 dBm, with IM3 growing 3.23 dB per dB
+between the two. The model gives +8.46 dBm at -40 dBm (attempt 1's run).
+Alone, the LNA's polynomials give +13.6 dBm and the buffers' polynomials
+and clip +6.0 dBm, so the buffers set the model's figure. The model's
+figure is well above the transistors', because the mixer's and the bank's
+switches are linear in the model. The stretch row stays the model's.
 
 Parameters
 ----------
