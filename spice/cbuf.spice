@@ -10,12 +10,16 @@ xrs in vss vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 
 * LOAD
 * hvt switch is the branch's low-leakage device, about 105 ohm on
-xmsw top en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-* R_B 4.0 kohm, which lowers the buffer noise against the gain
-xrb top out vss sky130_fd_pr__res_high_po w=1.41 l=15.7
-* C_B 10.7 pF, a 3.4 MHz pole with the 1 pF detector load
-xcb out top sky130_fd_pr__cap_mim_m3_1 w=73.1 l=73.1
-* bottom plate of C_B to the substrate, as in the mixer, until the buffer is drawn
-cbpt top vss 76f
+xmsw top en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+* R_B 4.0 kohm in two units in series, which lowers the buffer noise against the gain
+xrb0 top rb vss sky130_fd_pr__res_high_po w=1.41 l=7.26
+xrb1 rb out vss sky130_fd_pr__res_high_po w=1.41 l=7.26
+* C_B 10.8 pF in six 29.75 um units, a 3.4 MHz pole with the 1 pF detector load
+xcb0 out top sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75
+xcb1 out top sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75
+xcb2 out top sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75
+xcb3 out top sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75
+xcb4 out top sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75
+xcb5 out top sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75
 
 .ends cbuf
