@@ -65,13 +65,14 @@ LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 layout: $(LEAVES:%=layout-%)
 
-layout-%: setup
+# extract.py needs no package, so a fault's copy of the project can run it without the venv
+layout-%:
 	rm -rf build/layout/$* build/layout/$*.gds build/layout/$*_merged.spice build/layout/$*_merged.run
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds build/layout/$*.gds
-	$(PYTHON) layout/extract.py build/layout/$*.gds spice/$*.spice build/layout/$*_merged.spice
+	python3 layout/extract.py build/layout/$*.gds spice/$*.spice build/layout/$*_merged.spice
 
 # DATASHEET
 # The curves' runs at tt, outside CI, then the plots from them and from the last signoff run.

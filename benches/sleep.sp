@@ -24,45 +24,14 @@ xdut rf_in clk_p clk_n en ibias bb_ip bb_in bb_qp bb_qn vdd 0 texwur
 * The average is taken over the second half, after the supply nodes settle.
 .csparam tstop=1u
 
-* BRANCH PROBES
-* Each branch is the drain current of every PMOS that joins vdd in it, with its
-* GIDL and drain junction, which carry most of the LO header's leakage. The lna
-* is simulated from its extracted netlist, whose devices are renumbered, so its
-* share is what the probes leave of i(vdd).
+* The drawn leaves are simulated from their extracted netlists, whose devices are
+* renumbered, so the current is taken from the supply alone.
 .save i(vdd)
-.save @m.xdut.xbias.xpen1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpen1.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpen1.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpen2.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpen2.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpen2.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpen3.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpen3.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpen3.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpoff.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpoff.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpoff.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpcs.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpcs.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpcs.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpcb0.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpcb0.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpcb0.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xpcb1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xpcb1.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xpcb1.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xbias.xphead.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xbias.xphead.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xbias.xphead.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xcbip.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcbip.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xcbip.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xcbin.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcbin.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xcbin.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xcbqp.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcbqp.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xcbqp.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-.save @m.xdut.xcbqn.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcbqn.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xdut.xcbqn.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
 .control
 set num_threads=1
 set numdgt=12
 print tstop > stimulus.txt
 tran 1n $&tstop
-let bias = @m.xdut.xbias.xpen1.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpen1.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpen1.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpen2.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpen2.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpen2.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpen3.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpen3.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpen3.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpref.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpoff.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpoff.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpoff.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpcs.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpcs.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpcs.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpcb0.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpcb0.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpcb0.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let bias = bias + @m.xdut.xbias.xpcb1.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xpcb1.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xpcb1.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let lo = @m.xdut.xbias.xphead.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xbias.xphead.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xbias.xphead.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let cbuf = @m.xdut.xcbip.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xcbip.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xcbip.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let cbuf = cbuf + @m.xdut.xcbin.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xcbin.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xcbin.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let cbuf = cbuf + @m.xdut.xcbqp.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xcbqp.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xcbqp.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let cbuf = cbuf + @m.xdut.xcbqn.xmsw.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xcbqn.xmsw.msky130_fd_pr__pfet_01v8_hvt[igidl] - @m.xdut.xcbqn.xmsw.msky130_fd_pr__pfet_01v8_hvt[ibd]
-wrdata sleep.txt i(vdd) bias lo cbuf
+wrdata sleep.txt i(vdd)
 .endc
 .end

@@ -27,6 +27,6 @@ set numdgt=12
 print flo tstart tstop > stimulus.txt
 tran 20p $&tstop
 wrdata lo.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.mx0) v(xdut.mx1) v(xdut.mx2) v(xdut.mx3)
-wrdata lo_levels.txt v(xdut.xlna.x) @m.xsense.msky130_fd_pr__nfet_01v8_lvt[vth] v(xdut.xmix.sw_p) @m.xdut.xmix.xs0p.msky130_fd_pr__nfet_01v8_lvt[vth] v(xdut.xmix.sw_n) @m.xdut.xmix.xs0n.msky130_fd_pr__nfet_01v8_lvt[vth]
+wrdata lo_levels.txt v(xdut.xlna.x) @m.xsense.msky130_fd_pr__nfet_01v8_lvt[vth] v(xdut.xmix.sw_p) @m.xsensep.msky130_fd_pr__nfet_01v8_lvt[vth] v(xdut.xmix.sw_n) @m.xsensen.msky130_fd_pr__nfet_01v8_lvt[vth]
 .endc
 .end

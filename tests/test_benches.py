@@ -139,20 +139,16 @@ def test_wake_post_fails_a_rise_that_settles_too_late(tmp_path, monkeypatch, cap
 # SLEEP
 
 def sleep_record(folder, stop=1e-6):
+    # a start-up of 5 uA that dies away in the first half, then 100 nA drawn from the supply
     time = np.linspace(0, stop, 1001)
-    branches = [np.full_like(time, value) for value in (-100e-9, 40e-9, 30e-9, 20e-9)]
-    write_wrdata(folder / "sleep.txt", time, branches)
+    write_wrdata(folder / "sleep.txt", time, [-100e-9 - 5e-6 * np.exp(-time / 20e-9)])
     write_stimulus(folder, tstop=1e-6)
 
 
-def test_sleep_post_splits_the_supply_current(tmp_path, monkeypatch, capsys):
+def test_sleep_post_reads_the_supply_current_over_the_second_half(tmp_path, monkeypatch, capsys):
     sleep_record(tmp_path)
     figures = run_post(benches.sleep, tmp_path, monkeypatch, capsys)
-    assert figures["idd_na"] == pytest.approx(100.0)
-    assert figures["idd_bias_na"] == pytest.approx(40.0)
-    assert figures["idd_lo_na"] == pytest.approx(30.0)
-    assert figures["idd_cbuf_na"] == pytest.approx(20.0)
-    assert figures["idd_lna_and_rest_na"] == pytest.approx(10.0)
+    assert figures["idd_na"] == pytest.approx(100.0, rel=1e-6)
 
 
 def test_sleep_post_fails_on_a_cut_record(tmp_path, monkeypatch, capsys):

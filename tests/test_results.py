@@ -55,7 +55,7 @@ def test_a_run_with_a_drawn_cell_names_it(tmp_path):
 
 
 def test_drawn_cells_of_the_configuration():
-    assert results.drawn_cells(results.ROOT / "signoff" / "texwur.toml") == ["lna"]
+    assert results.drawn_cells(results.ROOT / "signoff" / "texwur.toml")[:3] == ["lna", "mixer", "cbuf"]
     assert results.source_text("layout", []) == "extracted layout"
 
 

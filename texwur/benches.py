@@ -96,21 +96,13 @@ def wake():
     })
 
 
-SLEEP_BRANCHES = ["bias", "lo", "cbuf"]
-
-
 def sleep():
     folder, vdd = environment()
     (tstop,) = stimulus(folder, "tstop")
-    time, (supply, *branches) = measure.read_wrdata(folder / "sleep.txt", 1 + len(SLEEP_BRANCHES))
+    time, (supply,) = measure.read_wrdata(folder / "sleep.txt", 1)
     complete(time, tstop)
     start, stop = time[0] + 0.5 * (time[-1] - time[0]), time[-1]
-    total = -mean(time, supply, start, stop) * 1e9
-    share = {name: mean(time, current, start, stop) * 1e9 for name, current in zip(SLEEP_BRANCHES, branches)}
-    figures = {"idd_na": total}
-    figures.update({f"idd_{name}_na": value for name, value in share.items()})
-    figures["idd_lna_and_rest_na"] = total - sum(share.values())
-    report(figures)
+    report({"idd_na": -mean(time, supply, start, stop) * 1e9})
 
 
 def lo():
