@@ -156,7 +156,7 @@ not met yet and stands in the pending list.
      - 7.84 dB
      - -2.68 dB
      - -9.60 dB
-     - the model alone, on that run's block records with the fit of 84407c7
+     - model bench, tt, 868 MHz, at b481933
    * - 3: and a dead time of 4 steps (36 ps) in each phase
      - 8.16 dB
      - -2.06 dB
@@ -174,9 +174,9 @@ corner and giving them to the model is the next attempt.
 The transistors' own out-of-band IIP3 came from ``datasheet/iip3.sp`` at
 tt, 868 MHz (the datasheet's iip3 bench at 84407c7): +2.35 dBm at
 -33 dBm per tone and +1.66 dBm at -27 dBm, with IM3 growing 3.23 dB per dB
-between the two. The model gives +8.46 dBm at -40 dBm (attempt 1's run).
+between the two. The model gives +8.50 dBm at -40 dBm (b481933's run).
 Alone, the LNA's polynomials give +13.6 dBm and the buffers' polynomials
-and clip +6.0 dBm, so the buffers set the model's figure. The model's
+and clip +6.1 dBm, so the buffers set the model's figure. The model's
 figure is well above the transistors', because the mixer's and the bank's
 switches are linear in the model. The stretch row stays the model's.
 
