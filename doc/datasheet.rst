@@ -408,7 +408,7 @@ Verification
 
 CI (``.ci/run``) runs the tests, draws the lna and runs ``signoff run`` on
 the chain and on the lna alone: every row at tt, ss and ff, the mismatch
-samples, DRC and LVS of the lna, and the three planted faults. The CI run
+samples, DRC and LVS of the lna, and the four planted faults. The CI run
 of ddeb77e on a clean clone ended SIGNOFF PASS for both in 23.6 minutes.
 The crossings, the curves above and the supply case are runs outside CI,
 named where they are used. We did not simulate the out-of-band IIP3 on

@@ -1,23 +1,20 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases by hand. A second review of the plan later added one
-case on the rejection measurement (R2.1). The changes made in the first
-transistor cut, which are listed in the notes on plan changes, were then
-reviewed by one reviewer who got only the specification, the plan and those
-changes, and who worked cases by hand and with small ngspice checks of
-single devices (C1 to C3). The first transistor cut was then reviewed as
-built: the reviewer ran CI on a clean clone, read every netlist, deck and
-post script, re-measured the records with a separate script, and tried
-small breaks of the measurement code against the tests (R3.1 to R3.10).
-The changes of the second cut, listed in the notes on plan changes, were
-reviewed by one fresh reviewer who got only the specification, the plan
-and those changes, and who worked cases by hand with single-device ngspice
-checks (R4.1 to R4.5).
-The table keeps each fault, what was changed, and the test or run that
-covers it. Tests are in ``tests/``; runs are benches of
-``signoff/texwur.toml`` unless named otherwise.
+Each row below is a fault that was shown with a concrete failing case, the
+fix, and the test or run that covers it. Rows 1 to 11 and R2.1 came from
+reading the plan and working its cases by hand, before any design work.
+C1 to C3 came from the specification, the plan and the first cut's plan
+changes, worked by hand with single-device ngspice runs. R3.1 to R3.10 came
+from the first cut as built: a CI run on a clean clone, every netlist, deck
+and post script read, the records re-measured by a separate script, and
+small breaks of the measurement code tried against the tests. R4.1 to R4.5
+came from the second cut's plan changes, worked by hand with single-device
+runs. R5.1 to R5.11 came from reading the third cut's netlists, decks and
+documents, from operating points at tt, ss and ff with twelve mismatch
+samples, and from trying the README's commands on a fresh clone.
+Tests are in ``tests/``; runs are benches of ``signoff/texwur.toml``
+unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +52,8 @@ covers it. Tests are in ``tests/``; runs are benches of
      - medium
      - R_X is a poly resistor near 330 ohm, and the bank switches are
        nfet_01v8_lvt sized at ss, 85 C, 1.7 V.
-     - nf at ss prints each term. The front bench, which prints the on
-       resistance at the real X voltage, comes with the drawn LNA and is on
-       the pending list.
+     - nf at ss prints each term. The front bench of ``signoff/lna.toml``
+       prints the on resistance at the real X voltage.
    * - 4
      - One routine for real and complex bins makes the +/-20 MHz gains read
        6.02 dB high, so 17.5 dB of rejection prints 11.5 dB.
@@ -94,7 +90,8 @@ covers it. Tests are in ``tests/``; runs are benches of
      - high
      - The model fault is cb_load, one R_B at a tenth of its length, caught
        by the model bench's own test.
-     - Comes with the model; listed as pending.
+     - The cb_load fault, now drawn in the buffer's layout, fails
+       model_gain.
    * - 8
      - Each 20 MHz bin holds its own tone and the other tone's I/Q image, so
        10.5 dB of true rejection can print 12.2 dB.
@@ -261,9 +258,10 @@ covers it. Tests are in ``tests/``; runs are benches of
        gates contacted at both finger ends. The mixer and buffers carry
        estimates of their MIM bottom plates (77 fF on sw_p and sw_n, 76 fF
        on each buffer's load node).
-     - rx at ss, 868 MHz with the extracted lna reads S11 -8.12 dB, against
+     - rx at ss, 868 MHz with the extracted lna read S11 -8.12 dB, against
        -9.95 dB for the same design on the schematic (front bench, layout
-       note). This is the row with the least margin.
+       note). The S11 mend of the model step took the least margin to
+       -8.80 dB (CI run of ddeb77e).
    * - R3.9
      - Documents disagreed with the decks and netlists, some figures in the
        notes named no run, and the README's table was typed by hand.
@@ -278,8 +276,9 @@ covers it. Tests are in ``tests/``; runs are benches of
        mismatch samples) in 6.2 minutes where the README promised two.
      - low
      - ``make rx`` runs ``--samples 0`` at 433 and 868 MHz and prints the
-       row figures as a short table.
-     - ``make rx`` from an empty HOME, timed in the simulation note.
+       row figures as a short table. The slow, hot S11 row later added an
+       85 C run to it, which R5.1 removes.
+     - ``make rx`` from an empty HOME, timed in the CI-time note.
    * - R4.1
      - As the changes first described it, a cross-coupled NAND pair's
        outputs overlap high for one NAND delay, so phases gated by them
@@ -308,8 +307,8 @@ covers it. Tests are in ``tests/``; runs are benches of
      - low
      - One rx run with the extracted lna took 9.6 CPU-minutes at tt with
        ngspice's default charge tolerance and 5.1 with chgtol=1e-13, which
-       the chain now uses. The simulation note records the times of CI.
-     - The simulation note, from the CI run of this cut.
+       the chain now uses. The CI-time note records the times of CI.
+     - The CI-time note, from the CI run of this cut.
    * - R4.4
      - Summing device probes misses most of the sleep current: an off
        10 um hvt PMOS at ff, 85 C, 1.9 V shows 0.011 pA in its drain-current
@@ -333,4 +332,60 @@ covers it. Tests are in ``tests/``; runs are benches of
        (33.5 ps against 34.6 ps at 900 MHz, in the LO dead-time note).
        The thinnest corner is ff (18.5 ps), which the row does not sample.
      - lo_dead_time_mismatch, eight samples, in every CI run.
-
+   * - R5.1
+     - On a fresh clone ``make setup rx`` stopped at the missing extracted
+       lna, started four runs where the README promised two, and
+       ``pip install`` failed on an externally managed python3.
+     - low
+     - ``make setup`` makes a virtual environment that every target uses,
+       ``.ci/run`` installs the system's venv module where it is missing,
+       ``rx`` builds the layout first and runs at 27 C alone.
+     - ``make setup rx`` and ``.ci/run`` on a fresh clone with an empty HOME
+       (two runs, 2.7 minutes, 4.6 CPU-minutes at b5896d6).
+   * - R5.2
+     - The results table took a row's worst from conditions that the row
+       does not cover (function_tt at ss, power at ff) and missed worse
+       crossing runs.
+     - medium
+     - Each row's worst is judged over its own corners and conditions, the
+       crossings have a column of their own, conditions are printed in
+       words, and the typical figure is taken at tt, 1.8 V, 27 C without
+       mismatch.
+     - ``tests/test_results.py`` (own conditions only, crossings in either
+       order, typical conditions, words, garbled conditions fail).
+   * - R5.5
+     - The model read 5 to 8 dB below the transistors at 50 to 100 MHz
+       offset, where its out-of-band IIP3 is taken, because C_mx was read at
+       the IF (21 pF against the drawn 10 pF).
+     - high
+     - The buffer's input is fitted over 2 to 102 MHz as a conductance with
+       a series R-C branch beside C_mx, and its output as R_B || C_B in
+       series with the load switch. The gains at +20, +52 and +102 MHz are
+       printed beside the transistors' from one record each, and each
+       nonlinearity's IM3 is printed alone.
+     - ``tests/test_blocks.py`` (both fits on known nodes, bad fits fail),
+       ``tests/test_model.py`` (a known-answer chain with and without the
+       branch); the project row model_offset_agreement, pending at 1.69 dB
+       (model note).
+   * - R5.7
+     - The model's gain error lost its absolute value and the tests passed,
+       the model's gain was only held to 18 to 30 dB, the noise estimate
+       accepted a bank that gains, and the rx post's window could move to
+       the record's start unseen.
+     - medium
+     - ``measure.gain_error_db`` and ``measure.bank_loss`` hold the
+       arithmetic, a chain with a gain worked by hand holds the model to
+       0.1 dB, and the rx test record starts with a decaying transient.
+     - ``tests/test_model.py`` (unequal gains in both orders, the
+       known-answer chain), ``tests/test_nf.py`` (swapped gains fail),
+       ``tests/test_benches.py``; ``tests/mutants.py`` holds a break of
+       each.
+   * - R5.11
+     - The front bench drove the drawn bank from pulse sources with a fixed
+       30 ps dead time, where the LO path gives 71 ps at ss.
+     - medium
+     - The front bench instances the top level, so the bank's phases come
+       from the LO path's own blocks.
+     - front at ss, 85 C, 868 MHz read -8.85 dB (against -8.87 dB with
+       pulse sources), the bench of 84407c7 on the schematic mixer and
+       buffers.

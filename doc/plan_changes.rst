@@ -1,11 +1,14 @@
-Changes to the plan in the first transistor cut
-===============================================
+Plan changes
+============
+
+First transistor cut
+--------------------
 
 The first cut of every block followed the plan except where simulation
 showed the plan wrong. These are the changes, each with its reason.
 
 LNA loads
----------
+~~~~~~~~~
 
 The plan made each load a triode PMOS with its gate at vss. A
 pfet_01v8_hvt at L = 0.5 um, which the sleep limit requires, has a
@@ -18,7 +21,7 @@ lna_p and 210 ohm for lna_n). M1 and M2 are at L = 0.2 um and C_in is
 than at 270 ohm, because C_F passes only about 0.8 of v_X to M2's gate.
 
 Buffer gate bias
-----------------
+~~~~~~~~~~~~~~~~
 
 The plan left the common-gate buffers' gate bias open. One replica in the
 bias block (an nfet_01v8_lvt diode at the buffers' current density with a
@@ -30,7 +33,7 @@ buffer's vdd path holds an hvt PMOS switch (100 um, L = 0.5 um, gate at
 en_l) in series with R_B.
 
 LO domain sleep switch
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 The sleep switch is a pfet_01v8_hvt header (1200 um, L = 0.5 um, gate at
 en_l) between vdd and vdd_lo, with 20 pF of MIM decoupling on vdd_lo. A
@@ -40,7 +43,7 @@ on each of ph0 to ph3 and mx0 to mx3, gated by en_l, holds the switch gates
 at vss.
 
 LO path
--------
+~~~~~~~
 
 lodiv squares each clock with an inverter and divides with two TSPC
 flip-flops on opposite clock edges and one loop inverter, so the loop has
@@ -55,7 +58,7 @@ the width does not depend on the divider delays. A weak pull-down in the
 delay chain sets about 18 ps of dead time at tt.
 
 Benches
--------
+~~~~~~~
 
 The rx deck runs 1.3 us (0.3 us of settling from the operating point and
 the 1 us window) instead of 2.2 us, because one 2.2 us run took about 10
@@ -68,14 +71,14 @@ B e^(-jwt). The noise estimate measures the switching conversion gain
 in a transient with the bank running and with it held off, instead of
 deriving it from the held-on gain with pi/sqrt(2).
 
-Changes in the second cut
-=========================
+Second cut
+----------
 
 The review of the first cut, the noise estimate's repair and the drawn LNA
 changed the plan in these places. Each has its note in ``doc/notes``.
 
 LNA sizes
----------
+~~~~~~~~~
 
 Referred to T0 on one sideband convention, the first cut's noise estimate
 read 8.76 dB at ff, 868 MHz, against the 9 dB limit. M2's channel noise was
@@ -99,7 +102,7 @@ The active power budget grows from 13.9 mW to about 20 mW at tt, 868 MHz
 (limit 24 mW).
 
 LO path
--------
+~~~~~~~
 
 The dead time between adjacent phases is judged at each switch's turn-on
 voltage (its source voltage plus its threshold there), which the lo bench
@@ -114,7 +117,7 @@ holds the least bank dead time to 18 ps in eight mismatch samples at
 400 MHz, and another keeps the LO path checked at ss, 1.7 V and 85 C.
 
 The drawn LNA
--------------
+~~~~~~~~~~~~~
 
 The lna is drawn by ``layout/lna.tcl`` and every chain bench simulates its
 extracted netlist. Its MIM capacitors are arrays of units of at most 30 um,
@@ -124,7 +127,7 @@ next stage. The blocks that stay schematic carry estimates of their MIM
 bottom plates, since the kit's model has none.
 
 Benches
--------
+~~~~~~~
 
 The chain decks share one stimulus (supply, clocks, source and loads), and
 each prints the values that its post script reads. The sleep deck instances
@@ -133,7 +136,7 @@ chain runs with a charge tolerance of 1e-13, ten times ngspice's default,
 which halves the transients' time with the extracted lna.
 
 The model and the datasheet
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The third step kept the plan's blocks and benches and changed the
 following. None of it touches the product's architecture, so no fresh

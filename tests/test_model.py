@@ -284,7 +284,7 @@ def test_buffer_polynomial_bends_the_gain_its_own_way(tmp_path):
     assert gains[2e7, 0.03] > small + 0.5
 
 
-# The book's figures for its 4-path case (Wide-band CMOS receivers, section 5.1)
+# The book's figures for its 4-path case (Wideband CMOS Receivers, section 5.1)
 BOOK_IN_BAND = 82.8                      # (5.8), ohm
 BOOK_HALF_BANDWIDTH = 7.23               # (5.7), MHz
 BOOK_FAR = 9.1                           # R_LNA || R_SW, ohm

@@ -403,7 +403,7 @@ def figures(params, folder, jobs=JOBS, steps=STEPS):
 
 # FOUR-PATH FILTER CASE
 
-# Wide-band CMOS receivers, section 5.1: a single-ended 4-path filter with
+# Wideband CMOS Receivers, section 5.1: a single-ended 4-path filter with
 # R_LNA = 100 ohm, R_SW = 10 ohm, C_BB = 50 pF at f_LO = 600 MHz
 BOOK_R_LNA, BOOK_R_SW, BOOK_C_BB, BOOK_PATHS, BOOK_FLO = 100.0, 10.0, 50e-12, 4, 600e6
 BOOK_OFFSETS = (0, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6, 8e6, 9e6, 10e6, 12e6)

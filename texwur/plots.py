@@ -21,12 +21,8 @@ def read_figures(path):
         text = Path(path).read_text()
     except OSError as error:
         raise measure.MeasurementError(f"{path}: {error}") from None
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise measure.MeasurementError(f"{path}: {name} is not a number: {value}") from None
+    # a log holds other lines too, so only the printed figures go to the parser
+    figures = measure.parse_printed("\n".join(re.findall(r"^\w+ = \S+\s*$", text, re.M)), path)
     if not figures:
         raise measure.MeasurementError(f"{path}: no figures")
     return figures

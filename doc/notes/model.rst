@@ -229,7 +229,7 @@ Four-path filter check
 ----------------------
 
 ``python3 -m texwur.model bank build/bank`` runs the bank alone against the
-single-ended 4-path filter of Wide-band CMOS receivers, section 5.1, with
+single-ended 4-path filter of Wideband CMOS Receivers, section 5.1, with
 R_LNA = 100 ohm, R_SW = 10 ohm, C_BB = 50 pF and f_LO = 600 MHz. A Norton
 source with R_LNA across it drives X with thirteen tones in one run, at 0 to
 12 MHz and 250 MHz above f_LO. The 4-path response carries a tone only to

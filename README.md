@@ -82,7 +82,7 @@ The background for the LNA, the N-path filter and the current-driven mixer is in
 
 The project needs ngspice with the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout, Icarus Verilog for the model, Python 3 with NumPy and Matplotlib, and `signoff`, the sign-off tool installed on the design machine. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-The main job runs the receiver bench at tt at 433 and 868 MHz without mismatch (two runs side by side; the simulation note gives their CPU time) and prints the row figures as a table:
+The main job runs the receiver bench at tt at 433 and 868 MHz without mismatch (two runs side by side; the CI-time note gives their CPU time) and prints the row figures as a table:
 
 ```
 make setup rx
