@@ -1,9 +1,11 @@
 # FLOORPLAN
-# Eight identical driver columns, the four bank drivers on the left and the four mixer drivers
-# on the right. The inputs, en_l and the supplies cross every column on metal 4, so each phase
-# reaches its two drivers over the same length, and every output leaves at the bottom edge.
-set column_pitch 16.0
-set group_gap 8.0
+# Four identical pairs of driver columns, one pair for each phase, the bank driver mirrored on the
+# left and the mixer driver on the right with their input buses facing. Each phase input then
+# runs a few um between its two drivers, the same in every pair, where a run across a bank group
+# and a mixer group would load phgen's gates with about 25 fF more. en_l and the supplies cross
+# every column on metal 4, and every output leaves at the bottom edge.
+set pair_pitch 32.0
+set mixer_offset 19.0
 set column_bottom -1.0
 set column_top 40.2
 
@@ -198,42 +200,56 @@ proc column {name a_p a_n b_p b_nf b_n c_p c_nf c_n c_nf_n} {
     strip n -3.5 38.6 3.5 39.2
     tap vdd_lo -3.2 38.9 m1
 
+    # signal buses only as long as their taps and rail need, supplies over the whole column
+    lappend ::taps(in) [dict get $::rails p0b]
+    lappend ::taps(en_l) [dict get $::rails en_l]
+    lappend ::taps(out) [expr {$column_bottom + 0.5}]
     foreach net $bus_order {
         set ys [lsort -real $::taps($net)]
-        if {$net in {a b}} {
-            set low [expr {[lindex $ys 0] - 0.5}]
-            set high [expr {[lindex $ys end] + 0.5}]
-        } else {
+        if {$net in {vdd_lo vss}} {
             set low $column_bottom
             set high $column_top
+        } else {
+            set low [expr {[lindex $ys 0] - 0.5}]
+            set high [expr {[lindex $ys end] + 0.5}]
         }
         rect m3 [expr {[bus_x $net] - 0.25}] $low [expr {[bus_x $net] + 0.25}] $high
     }
     save $name
 }
 
+# Each phase input crosses its pair between the NMOS and the PMOS, where the input buses are.
+set rails {p0b 19.7 p1b 19.7 p2b 19.7 p3b 19.7 en_l 1.5 vss 9.0 vdd_lo 30.0}
+
 column lodrv_bank 1.6 0.8 4.0 2 2.6 4.0 8 3.0 4
 column lodrv_mixer 1.8 0.9 4.35 2 2.8 5.67 6 3.5 4
 
 # ROW
+# The mirrored bank column has its buses at the negated offsets.
 edit lodrv
-set rails {p0b 1.5 p1b 3.5 p2b 5.5 p3b 7.5 en_l 10.0 vss 13.0 vdd_lo 30.0}
-set row_left [expr {[bus_x vss] - 1.5}]
-set mixer_left [expr {4 * $column_pitch + $group_gap}]
-set row_right [expr {$mixer_left + 3 * $column_pitch + 4.5}]
+set row_left [expr {-4.5}]
+set row_right [expr {3 * $pair_pitch + $mixer_offset - [bus_x vss] + 1.5}]
 for {set k 0} {$k < 4} {incr k} {
-    foreach kind {bank mixer} x0 [list 0 $mixer_left] output [list ph$k mx$k] {
-        set cx [expr {$x0 + $k * $column_pitch}]
-        place lodrv_$kind 0 $cx 0
-        via_at 3 4 [expr {$cx + [bus_x in]}] [dict get $rails p${k}b]
-        foreach net {en_l vss vdd_lo} {
-            via_at 3 4 [expr {$cx + [bus_x $net]}] [dict get $rails $net]
-        }
-        set ox [expr {$cx + [bus_x out]}]
-        port $output m3 [expr {$ox - 0.25}] $column_bottom [expr {$ox + 0.25}] [expr {$column_bottom + 0.5}]
+    set bank_x [expr {$k * $pair_pitch}]
+    set mixer_x [expr {$bank_x + $mixer_offset}]
+    place lodrv_bank h $bank_x 0
+    place lodrv_mixer 0 $mixer_x 0
+    set y [dict get $rails p${k}b]
+    foreach x [list [expr {$bank_x - [bus_x in]}] [expr {$mixer_x + [bus_x in]}]] {
+        via_at 3 4 $x $y
+    }
+    port p${k}b m4 [expr {$bank_x - [bus_x in] - 0.4}] [expr {$y - 0.4}] \
+        [expr {$mixer_x + [bus_x in] + 0.4}] [expr {$y + 0.4}]
+    foreach net {en_l vss vdd_lo} {
+        via_at 3 4 [expr {$bank_x - [bus_x $net]}] [dict get $rails $net]
+        via_at 3 4 [expr {$mixer_x + [bus_x $net]}] [dict get $rails $net]
+    }
+    foreach x [list [expr {$bank_x - [bus_x out]}] [expr {$mixer_x + [bus_x out]}]] output [list ph$k mx$k] {
+        port $output m3 [expr {$x - 0.25}] $column_bottom [expr {$x + 0.25}] [expr {$column_bottom + 0.5}]
     }
 }
-dict for {net y} $rails {
+foreach net {en_l vss vdd_lo} {
+    set y [dict get $rails $net]
     port $net m4 $row_left [expr {$y - 0.4}] $row_right [expr {$y + 0.4}]
 }
 save lodrv

@@ -2,7 +2,7 @@
 # Four identical gate cells in a row, in phase order. Each cell carries its own vertical metal 3
 # buses, and the gating clocks and supplies cross the row on metal 4, so ckp and ckn see the
 # same length of route whatever gate they feed.
-set cell_pitch 14.0
+set cell_pitch 11.0
 set gate_count 4
 set gate_selects {qb i q ib}
 set gate_clocks {ckp ckn ckp ckn}
@@ -186,15 +186,21 @@ tap_mos phgen_pc ck vdd_lo out
 strip n -2.0 20.6 2.0 21.2
 tap vdd_lo -1.7 20.9 m1
 
-# buses over the whole cell height, so that the row can reach each one from either edge
+# The gating clocks load a deliberately weak pull-down in lodiv, so their buses and rails are
+# kept as short as the taps allow. Supplies run over the whole cell, selects to the top edge and
+# phases to the bottom edge.
+set rails {ckp 10.0 ckn 11.6 vss 2.0 vdd_lo 20.0}
+lappend taps(ck) [dict get $rails ckp] [dict get $rails ckn]
+lappend taps(sel) $cell_top
+lappend taps(out) $cell_bottom
 foreach net $bus_order {
     set ys [lsort -real $taps($net)]
-    if {$net eq "mid"} {
-        set low [expr {[lindex $ys 0] - 0.5}]
-        set high [expr {[lindex $ys end] + 0.5}]
-    } else {
+    if {$net in {vdd_lo vss}} {
         set low $cell_bottom
         set high $cell_top
+    } else {
+        set low [expr {max([lindex $ys 0] - 0.5, $cell_bottom)}]
+        set high [expr {min([lindex $ys end] + 0.5, $cell_top)}]
     }
     rect m3 [expr {[bus_x $net] - 0.25}] $low [expr {[bus_x $net] + 0.25}] $high
 }
@@ -202,7 +208,6 @@ save phgen_gate
 
 # ROW
 edit phgen
-set rails {ckp 2.0 ckn 5.5 vss 9.5 vdd_lo 15.5}
 set row_left [expr {[bus_x vss] - 1.5}]
 set row_right [expr {($gate_count - 1) * $cell_pitch + 2.5}]
 for {set k 0} {$k < $gate_count} {incr k} {
@@ -212,8 +217,17 @@ for {set k 0} {$k < $gate_count} {incr k} {
     via_at 3 4 [expr {$cx + [bus_x vss]}] [dict get $rails vss]
     via_at 3 4 [expr {$cx + [bus_x vdd_lo]}] [dict get $rails vdd_lo]
 }
-dict for {net y} $rails {
+foreach net {vss vdd_lo} {
+    set y [dict get $rails $net]
     port $net m4 $row_left [expr {$y - 0.4}] $row_right [expr {$y + 0.4}]
+}
+
+# each gating clock spans its two gates only, the same length for both
+foreach net {ckp ckn} first {0 1} {
+    set y [dict get $rails $net]
+    set x1 [expr {$first * $cell_pitch + [bus_x ck] - 0.4}]
+    set x2 [expr {($first + 2) * $cell_pitch + [bus_x ck] + 0.4}]
+    port $net m4 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
 }
 
 # selects leave at the top edge, phases at the bottom
