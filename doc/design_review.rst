@@ -387,5 +387,5 @@ unless named otherwise.
      - The front bench instances the top level, so the bank's phases come
        from the LO path's own blocks.
      - front at ss, 85 C, 868 MHz read -8.85 dB (against -8.87 dB with
-       pulse sources), the bench of 84407c7 on the schematic mixer and
+       pulse sources), the bench of e95e19b on the schematic mixer and
        buffers.

@@ -306,14 +306,14 @@ fault included.
        (about 90 CPU-s for 21 Icarus runs)
    * - model bench, tt, 868 MHz
      - 7.7 min, 7.6 CPU-min
-     - b481933, with the offset tones, the buffer fit and the IM3 of each
+     - f508418, with the offset tones, the buffer fit and the IM3 of each
        nonlinearity (27 Icarus runs)
    * - ``make rx`` runs, schematic leaves and extracted lna
      - 2.7 min, 4.6 CPU-min
      - b5896d6, two runs at 27 C side by side
    * - front, ss, 85 C, 868 MHz, phases from the LO path
      - 2.9 CPU-min
-     - the front bench of 84407c7 onwards, which instances the whole top level
+     - the front bench of e95e19b onwards, which instances the whole top level
 
 The rx runs (21 a CI run with the mismatch samples) and the nf runs (six,
 each two chain transients and a .noise) are most of the cost.

@@ -127,7 +127,7 @@ output impedance at the same points to R_B || C_B in series with r_top,
 beside the detector's 1 pF (``blocks.buffer_output``). At tt, 868 MHz the
 fits gave C_mx 10.3 pF, r_buffer 324 ohm, r_branch 2.14 kohm with 11.1 pF,
 R_B 3.80 kohm, C_B 11.0 pF and r_top 105 ohm, and met every point within
-1 % (the records of the model bench at tt, 868 MHz, at d43e719).
+1 % (the records of the model bench at tt, 868 MHz, at aef13d1).
 
 The model bench holds the model to the transistors at f_LO + 20, 52 and
 102 MHz, one small tone at each in one record on either side, as the
@@ -146,7 +146,7 @@ not met yet and stands in the pending list.
      - 8.78 dB
      - -1.03 dB
      - -7.91 dB
-     - model bench, tt, 868 MHz, at d43e719
+     - model bench, tt, 868 MHz, at aef13d1
    * - 1: C_mx and the input branch from the fit
      - 7.95 dB
      - -3.03 dB
@@ -156,7 +156,7 @@ not met yet and stands in the pending list.
      - 7.84 dB
      - -2.68 dB
      - -9.60 dB
-     - model bench, tt, 868 MHz, at b481933
+     - model bench, tt, 868 MHz, at f508418
    * - 3: and a dead time of 4 steps (36 ps) in each phase
      - 8.16 dB
      - -2.06 dB
@@ -172,9 +172,9 @@ the in-band gain 0.27 dB. Measuring the dead time and the edges at the run's
 corner and giving them to the model is the next attempt.
 
 The transistors' own out-of-band IIP3 came from ``datasheet/iip3.sp`` at
-tt, 868 MHz (the datasheet's iip3 bench at 84407c7): +2.35 dBm at
+tt, 868 MHz (the datasheet's iip3 bench at e95e19b): +2.35 dBm at
 -33 dBm per tone and +1.66 dBm at -27 dBm, with IM3 growing 3.23 dB per dB
-between the two. The model gives +8.50 dBm at -40 dBm (b481933's run).
+between the two. The model gives +8.50 dBm at -40 dBm (f508418's run).
 Alone, the LNA's polynomials give +13.6 dBm and the buffers' polynomials
 and clip +6.1 dBm, so the buffers set the model's figure. The model's
 figure is well above the transistors', because the mixer's and the bank's
