@@ -19,6 +19,12 @@ TSPC divide-by-two take the 2 f_LO clock to I and Q, static gates form four
 non-overlapping 25 % phases, and tapered drivers serve the bank and the
 mixer apart. The LO path sits behind an hvt header that ``en`` opens.
 
+The lna with its bank, the mixer and the four buffers are drawn, and every
+chain bench simulates them from their extracted layouts. phgen and lodrv
+are drawn but stay schematics in the chain until their drivers are sized for
+the drawn wiring, and lodiv and the bias block are not drawn yet. The
+figures below name the netlists that made them.
+
 Ports
 -----
 
@@ -49,6 +55,52 @@ Ports
    * - bb_qp, bb_qn
      - output
      - Q baseband, differential, for a 1 pF detector input
+
+Interface
+---------
+
+Figures at tt, 1.8 V, 27 C unless stated. Items without a figure are not
+measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Figure
+     - Value
+     - Run
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - output impedance, each to AC ground
+     - 3.80 kohm (R_B) || 11.0 pF, in series with 105 ohm, beside the 1 pF load
+     - model bench's block fit, 868 MHz, at aef13d1
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - common mode
+     - 1.21 V (tt), 1.08 V (ss) to 1.35 V (ff)
+     - rx in the CI run of ddeb77e
+   * - clk_p, clk_n
+     - clock power drawn from the two sources
+     - 5.5 uW at 433 MHz, 11.2 uW at 868 MHz
+     - rx at tt at b5896d6 (make rx)
+   * - clk_p, clk_n
+     - input capacitance
+     -
+     -
+   * - ibias
+     - voltage at the pin while 20 uA is sunk
+     - 1.06 V
+     - rx at tt at b5896d6 (make rx)
+   * - ibias
+     - compliance (least voltage with the mirror in saturation)
+     -
+     -
+   * - en
+     - switching threshold and input capacitance
+     -
+     -
+   * - macro
+     - size and pin positions
+     -
+     - comes with the assembled macro
 
 Operating conditions
 --------------------

@@ -64,7 +64,7 @@ texwur has no synthesized logic: the LO path (divider, phase gating and drivers)
 
 ## Blocks
 
-One leaf subcircuit a file in `spice/`. The top level `spice/texwur.spice` wires them and carries estimated wire loads (0.2 fF per um of route) on the nets between blocks. The lna is drawn (`layout/lna.tcl`, see the layout note in `doc/notes`) and every chain bench simulates its extracted netlist. The blocks that stay schematic carry estimates of their MIM capacitors' bottom plates.
+One leaf subcircuit a file in `spice/`. The top level `spice/texwur.spice` wires them and carries estimated wire loads (0.2 fF per um of route) on the nets between blocks. The lna, the mixer and the buffer are drawn (`layout/NAME.tcl`, see the layout notes in `doc/notes`) and every chain bench simulates their extracted netlists. phgen and lodrv are drawn and judged alone in `signoff/lo.toml`, but the chain still simulates their schematics, because the drivers must first be sized for the drawn wiring (LO layout note). lodiv and bias are not drawn yet.
 
 | Block | Contents |
 |---|---|
@@ -88,7 +88,7 @@ The main job runs the receiver bench at tt at 433 and 868 MHz without mismatch (
 make setup rx
 ```
 
-The tests are the measurement tests (pytest), the layout (`make layout` writes `build/layout/lna.gds`) and `signoff run` on every configuration in `signoff/`:
+`make setup` makes a virtual environment in `.venv` with the packages of `requirements.txt`, and every target runs in it, so an externally managed python3 needs only its venv module. The tests are the measurement tests (pytest), the layouts (`make layout` writes `build/layout/NAME.gds` and its merged extraction for each drawn leaf) and `signoff run` on every configuration in `signoff/`:
 
 ```
 make setup test
@@ -107,8 +107,8 @@ Every chain deck includes `benches/stimulus.sp` and `benches/clock.sp` (supply, 
 | sleep | whole chain with `en` low and the clocks parked | idd_na, and each branch from device probes |
 | lo | whole chain with a quiet input, phases at the switch gates | failures, least dead time at each switch's turn-on voltage, pulse widths |
 | nf | transients with the bank running and held off, .noise with one mixer phase held on | nf_db, its terms and the LNA's noise by device group |
-| front | the drawn lna alone, phases from pulse sources through the drivers' resistance, loaded by the mixer and buffers | s11_db, switch_ohms |
-| model | block simulations for the model's parameters, the real-number model in Icarus, and one chain transient | model_gain_db, transistor_gain_db, gain_error_db, oob_iip3_dbm, the model's gains at +/- 20 MHz and P1dB, each parameter |
+| front | the drawn lna in the top level, its bank driven by the LO path's own blocks (the lna configuration) | s11_db, switch_ohms |
+| model | block simulations for the model's parameters, the real-number model in Icarus, and one chain transient with the wanted tone and tones at +20, +52 and +102 MHz | model_gain_db, transistor_gain_db, gain_error_db, the gains at the three offsets on both sides and offset_error_db, oob_iip3_dbm with each nonlinearity's IM3 alone, P1dB, each parameter |
 
 The measurement functions are in `texwur/measure.py`, the post scripts in `texwur/benches.py`, the noise estimate in `texwur/nf.py`, the block simulations in `texwur/blocks.py` and the model's runner in `texwur/model.py`, with their tests in `tests/`. The model itself is SystemVerilog in `model/` (see the model note).
 
