@@ -17,6 +17,8 @@ vlower s2 0 sin(0 {amp} {flo-f_reject})
 .csparam window=1u
 
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vport) i(vdd) v(clkp_src) i(vclkp) v(clkn_src) i(vclkn) v(ibias)
+* across the mixer's equal coupling capacitors, for the ratio of its input currents
+.save v(xdut.lna_p) v(xdut.xmix.sw_p) v(xdut.lna_n) v(xdut.xmix.sw_n)
 .control
 set num_threads=1
 set numdgt=12
@@ -24,5 +26,6 @@ print flo f_if f_reject amp ibias_ref tstop window > stimulus.txt
 tran 40p $&tstop
 wrdata rx_baseband.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 wrdata rx_port.txt v(rf_in) i(vport) i(vdd) v(clkp_src) i(vclkp) v(clkn_src) i(vclkn) v(ibias)
+wrdata rx_mixer.txt v(xdut.lna_p) v(xdut.xmix.sw_p) v(xdut.lna_n) v(xdut.xmix.sw_n)
 .endc
 .end

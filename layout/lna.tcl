@@ -8,8 +8,10 @@ set cf_side 28.09
 set cg_units 2
 set cg_side 28.09
 set m1_fingers 54
-set m2_fingers 112
-set m2_replica_width 1.6
+set m2_fingers 128           ;# four segments, two a row
+set m2_replica_fingers 2    ;# a row, in the middle
+set divider_top_units 9
+set divider_bottom_units 13
 set rf_length 7.1
 set load_cg_fingers 20
 set load_cs_fingers 94
@@ -335,7 +337,7 @@ for {set k -9} {$k <= 9} {incr k} {
 # Devices in rows west of the bank. Each terminal is taken by metal 2 to a vertical metal 3
 # bus of its net, and the buses run between the core and C_in.
 set core_x -240.0
-set bus_order {g2 x lna_p lna_n xr pl1 pl2 ib_cg ib_cs en_l vdd vss}
+set bus_order {g2 x lna_p lna_n xr pl1 pl2 ib_cg ib_cs en_l vdd vss g2r}
 
 proc bus_x {net} {
     return [expr {-270.0 - 2.5 * [lsearch $::bus_order $net]}]
@@ -363,6 +365,51 @@ proc tap_mos {name gate upper lower} {
         lassign $::dev($name,$tag) x1 y1 x2 y2
         tap $net [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0}]
     }
+}
+
+# the same on metal 4, so that the taps pass over neighbouring cells of other nets
+proc tap4 {net x y from size} {
+    set bx [bus_x $net]
+    via_at $from 4 $x $y $size
+    rect m4 $bx [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    via_at 3 4 $bx $y
+    lappend ::taps($net) $y
+}
+
+proc tap_mos4 {name gate upper lower} {
+    # the gate stack stands off the bar's end, clear of the drain strap
+    foreach tag {gt gb} {
+        lassign $::dev($name,$tag) x1 y1 x2 y2
+        set gy [expr {($y1 + $y2) / 2.0}]
+        rect m1 [expr {$x1 - 0.66}] $y1 $x1 $y2
+        via_at 1 2 [expr {$x1 - 0.4}] $gy 0.3
+        tap4 $gate [expr {$x1 - 0.4}] $gy 2 0.4
+    }
+    foreach tag {b a} net [list $upper $lower] {
+        lassign $::dev($name,$tag) x1 y1 x2 y2
+        tap4 $net [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0}] 2 0.4
+    }
+}
+
+# replica fingers: sources down to the tap strip below, drain and gate joined on metal 3
+proc replica_exits {name x y half} {
+    set sx [expr {$x - $half - 0.4}]
+    rect m2 [expr {$sx - 0.2}] [expr {$y - 3.0}] [expr {$sx + 0.2}] [lindex $::dev($name,a) 3]
+    via_at 1 2 $sx [expr {$y - 3.0}] 0.3
+    via_at 2 3 $x [expr {($y + 0.825)}] 0.4
+    foreach tag {gt gb} {
+        lassign $::dev($name,$tag) x1 y1 x2 y2
+        rect m1 $x2 $y1 [expr {$x + $half + 1.03}] $y2
+        via_at 1 3 [expr {$x + $half + 0.82}] [expr {($y1 + $y2) / 2.0}] 0.3
+    }
+}
+
+# dummy: gate, drain and source to the tap strip below, on its outer side
+proc dummy_tie {x y offset} {
+    set dx [expr {$x + $offset}]
+    rect m1 [expr {$dx - 0.15}] [expr {$y - 3.0}] [expr {$dx + 0.15}] [expr {$y + 1.99}]
+    rect m2 [expr {$dx - 0.15}] [expr {$y - 3.0}] [expr {$dx + 0.15}] [expr {$y + 1.5}]
+    via_at 1 2 $dx [expr {$y - 3.0}] 0.3
 }
 
 # poly resistors in a row, wired in parallel or in series
@@ -428,18 +475,68 @@ tap_mos m1r ib_cg ib_cg xr
 mos m1 nfet_01v8_lvt $core_x $m1 3.2 0.2 $m1_fingers 1.0
 tap_mos m1 ib_cg lna_p x
 
-# common-source device in two rows beside its replica
-mos m2r nfet_01v8_lvt $core_x $m2r $m2_replica_width 0.2 1 1.0
-tap_mos m2r ib_cs ib_cs vss
+# common-source device in two rows, each a row of dummy, M2, replica, M2, dummy
 foreach row {m2a m2b} {
-    mos $row nfet_01v8_lvt $core_x [set $row] 3.2 0.2 [expr {$m2_fingers / 2}] 1.0
-    tap_mos $row g2 lna_n vss
+    set row_y [set $row]
+    set segment [expr {$m2_fingers / 4}]
+    set cells [list ${row}d0 dummy 1 0.8 ${row}s0 main $segment 0.6 ${row}r replica $m2_replica_fingers 0.6 \
+                   ${row}s1 main $segment 0.6 ${row}d1 dummy 1 0.8]
+    set span -1.5
+    foreach {name role fingers extend} $cells {
+        set span [expr {$span + $fingers * 0.48 + 2 * $extend + 1.5}]
+    }
+    set left [expr {$core_x - $span / 2.0}]
+    set side -1
+    foreach {name role fingers extend} $cells {
+        set half [expr {$fingers * 0.24}]
+        set cx [expr {$left + $half + $extend}]
+        set left [expr {$cx + $half + $extend + 1.5}]
+        mos $name nfet_01v8 $cx $row_y 3.2 0.15 $fingers $extend
+        switch $role {
+            main {
+                tap_mos4 $name g2 lna_n vss
+            }
+            replica {
+                replica_exits $name $cx $row_y $half
+            }
+            dummy {
+                dummy_tie $cx $row_y [expr {$side * ($half + 0.55)}]
+                set side 1
+            }
+        }
+    }
 }
+
+# replica exits: drain and gate rise on metal 3 above the rows to metal 2 lines
+set replica_x [expr {[lindex $::dev(m2ar,gt) 0] + $m2_replica_fingers * 0.24 + 0.6}]
+rect m3 [expr {$replica_x - 0.2}] [lindex $::dev(m2ar,b) 1] [expr {$replica_x + 0.2}] 70.7
+via_at 2 3 $replica_x 70.5
+tap ib_cs $replica_x 70.5 m2 0.4
+set replica_gate_x [expr {$replica_x + $m2_replica_fingers * 0.24 + 0.82}]
+rect m3 [expr {$replica_gate_x - 0.2}] [lindex $::dev(m2ar,gb) 1] [expr {$replica_gate_x + 0.2}] 72.2
+via_at 2 3 $replica_gate_x 72.0
+tap g2r $replica_gate_x 72.0 m2 0.4
+
+# replica divider, the upper string beside the replica chain and the lower beside R_X
+resistor rda 0p69 -217.0 $rr 0.69 $rf_length $divider_top_units 1
+rect m2 [expr {$::dev(rda,left) - 0.2}] 20.0 [expr {$::dev(rda,left) + 0.2}] $::dev(rda,top)
+via_at 1 2 $::dev(rda,left) $::dev(rda,top) 0.3
+tap ib_cs $::dev(rda,left) 20.0 m2 0.4
+rect m2 [expr {$::dev(rda,right) - 0.2}] $::dev(rda,bottom) [expr {$::dev(rda,right) + 0.2}] 16.0
+via_at 1 2 $::dev(rda,right) $::dev(rda,bottom) 0.3
+tap g2r $::dev(rda,right) 16.0 m2 0.4
+resistor rdb 0p69 -216.0 $rx 0.69 $rf_length $divider_bottom_units 1
+rect m2 [expr {$::dev(rdb,left) - 0.2}] 34.0 [expr {$::dev(rdb,left) + 0.2}] $::dev(rdb,top)
+via_at 1 2 $::dev(rdb,left) $::dev(rdb,top) 0.3
+tap g2r $::dev(rdb,left) 34.0 m2 0.4
+rect m2 [expr {$::dev(rdb,right) - 0.2}] $::dev(rdb,bottom) [expr {$::dev(rdb,right) + 0.2}] 30.0
+via_at 1 2 $::dev(rdb,right) $::dev(rdb,bottom) 0.3
+tap vss $::dev(rdb,right) 30.0 m2 0.4
 
 # gate coupling resistor and the sleep clamps
 resistor rf 0p69 [expr {$core_x - 10.0}] $rf 0.69 $rf_length 1 0
 tap g2 $::dev(rf,left) $::dev(rf,top) m1
-tap ib_cs $::dev(rf,left) $::dev(rf,bottom) m1
+tap g2r $::dev(rf,left) $::dev(rf,bottom) m1
 mos off1 nfet_01v8 [expr {$core_x + 2.0}] $off1 0.42 0.15 1 1.0
 tap_mos off1 en_l ib_cg vss
 mos off2 nfet_01v8 [expr {$core_x + 2.0}] $off2 0.42 0.15 1 1.0

@@ -256,10 +256,11 @@ xrx4 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 xrx5 x vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * COMMON-SOURCE BRANCH
-* M2's channel noise sets the noise figure, so it takes 5.5 mA against a
-* 1.6 um replica: twice the current density halves the gate capacitance
-* that C_F puts on x for the same g_m, which keeps S11 at ss
-xm2 lna_n g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=358.4 l=0.2 nf=112 ad=51.968 as=52.896 pd=390.88 ps=397.86
+* M2's channel noise sets the noise figure. Regular threshold at L = 0.15 um
+* has gamma near 1.15 against 1.8 for lvt. 2.9 mA in 128 fingers puts
+* g_m2 alpha R near the balance where M1's noise cancels at the mixer, and
+* the low density buys g_m for the current.
+xm2 lna_n g2 vss vss sky130_fd_pr__nfet_01v8 w=409.6 l=0.15 nf=128 ad=59.392 as=63.104 pd=446.72 ps=474.64
 * load, a triode switch over 21 poly units, 110 ohm
 * a low load sends more of M2's noise current into it than into the mixer
 xpl2 pl2 en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=470 l=0.5 nf=94 ad=68.15 as=69.6 pd=497.26 ps=507.84
@@ -293,7 +294,7 @@ xcf2 x g2 sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
 xcf3 x g2 sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
 xcf4 x g2 sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
 * 3.8 kohm, 30 ns with the coupling capacitor
-xrf g2 ib_cs vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrf g2 g2r vss sky130_fd_pr__res_high_po w=0.69 l=7.1
 
 * COMMON-GATE BIAS REPLICA
 * one M1 finger over ten 2 kohm units sets M1's gate at V_X plus V_GS
@@ -315,8 +316,38 @@ xcg ib_cg vss sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
 xcg1 ib_cg vss sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09
 
 * COMMON-SOURCE BIAS REPLICA
-* half an M2 finger, reaching the gate through the coupling resistor
-xm2r ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* four M2 fingers, two in the middle of each M2 row, at 32:1
+xm2r0 ib_cs g2r vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+xm2r1 ib_cs g2r vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+* The divider holds the replica's drain near M2's V_DS rather than at its own
+* V_GS, since a 0.5 V difference moved the current by a quarter.
+xrda0 ib_cs rd1 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda1 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda2 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda3 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda4 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda5 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda6 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda7 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrda8 rd8 g2r vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb0 g2r rb1 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb3 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb4 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb5 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb6 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb7 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb8 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb9 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb10 rb10 rb11 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb11 rb11 rb12 vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+xrdb12 rb12 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.1
+* dummies at both ends of each M2 row
+xm2d0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm2d1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm2d2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm2d3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * SLEEP CLAMPS
 * hold both bias gates at vss while the bias currents are off

@@ -40,7 +40,7 @@ def run_post(bench, folder, monkeypatch, capsys, vdd=1.8):
 # RX
 
 def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT, stop=STOP, image_db=None,
-              offset_i=0.0, offset_q=0.0, common=0.9):
+              offset_i=0.0, offset_q=0.0, common=0.9, current_ratio=1.6):
     """A chain of known gains, matched at its port, with an I/Q image."""
     time = np.arange(0, stop + STEP / 2, STEP)
     tones = [(F_LO + F_IF, F_IF, gain_db, 0.3), (F_LO + reject, F_REJECT, upper_db, 1.1),
@@ -61,8 +61,21 @@ def rx_record(folder, gain_db=20.0, upper_db=6.0, lower_db=3.0, reject=F_REJECT,
     clock = np.zeros_like(time)
     write_wrdata(folder / "rx_port.txt", time, [port_v, port_i, supply, clock, clock, clock, clock,
                                                  np.full_like(time, 0.7)])
+    write_mixer_record(folder, time, current_ratio)
     write_stimulus(folder, flo=F_LO, f_if=F_IF, f_reject=F_REJECT, amp=AMPLITUDE, ibias_ref=20e-6,
                    tstop=STOP, window=WINDOW)
+
+
+def write_mixer_record(folder, time, ratio):
+    """Mixer inputs in antiphase, each over its switch side with 2 f_LO ripple and a stronger upper tone on lna_n."""
+    wanted = 2 * math.pi * (F_LO + F_IF) * time
+    upper = 2 * math.pi * (F_LO + F_REJECT) * time
+    ripple = 0.05 * np.cos(4 * math.pi * F_LO * time)
+    switch_p = 0.45 + ripple + 4e-3 * np.cos(wanted + 0.4)
+    switch_n = 0.45 + ripple - 4e-3 * np.cos(wanted + 0.4)
+    lna_p = 1.2 + switch_p + 10e-3 * np.cos(wanted + 0.2) + 3e-3 * np.cos(upper)
+    lna_n = 1.1 + switch_n - ratio * 10e-3 * np.cos(wanted + 0.2) + 9e-3 * np.cos(upper)
+    write_wrdata(folder / "rx_mixer.txt", time, [lna_p, switch_p, lna_n, switch_n])
 
 
 def test_rx_post_reads_a_known_chain(tmp_path, monkeypatch, capsys):
@@ -76,6 +89,7 @@ def test_rx_post_reads_a_known_chain(tmp_path, monkeypatch, capsys):
     assert figures["s11_db"] < -40
     assert figures["power_mw"] == pytest.approx(14.4, rel=1e-6)
     assert figures["ibias_power_mw"] == pytest.approx(0.014, rel=1e-6)
+    assert figures["current_ratio"] == pytest.approx(1.6, rel=1e-3)
 
 
 def test_rx_post_reads_the_baseband_offset_and_common_mode(tmp_path, monkeypatch, capsys):
@@ -98,6 +112,31 @@ def test_rx_post_fails_when_the_deck_moves_its_tones(tmp_path, monkeypatch, caps
     rx_record(tmp_path, reject=25e6)
     with pytest.raises(MeasurementError):
         run_post(benches.rx, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("ratio", [0.55, 2.9])
+def test_rx_post_reads_the_mixer_current_ratio_either_way(tmp_path, monkeypatch, capsys, ratio):
+    rx_record(tmp_path, current_ratio=ratio)
+    figures = run_post(benches.rx, tmp_path, monkeypatch, capsys)
+    assert figures["current_ratio"] == pytest.approx(ratio, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "garbled\n"])
+def test_rx_post_fails_without_the_mixer_record(tmp_path, monkeypatch, capsys, text):
+    rx_record(tmp_path)
+    if text is None:
+        (tmp_path / "rx_mixer.txt").unlink()
+    else:
+        (tmp_path / "rx_mixer.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        run_post(benches.rx, tmp_path, monkeypatch, capsys)
+
+
+def test_current_ratio_fails_without_signal_on_lna_p():
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    across = 1e-3 * np.cos(2 * math.pi * (F_LO + F_IF) * time)
+    with pytest.raises(MeasurementError):
+        benches.current_ratio(time, np.zeros_like(time), across, F_LO + F_IF, STOP - WINDOW, STOP)
 
 
 def test_rx_post_fails_on_a_cut_record(tmp_path, monkeypatch, capsys):

@@ -277,7 +277,7 @@ def test_variant_of_a_top_level_without_the_mixer_fails():
 SCHEMATIC = (nf.ROOT / "spice" / "lna.spice").read_text()
 EXPECTED = {"xm1": "m1", "xm2": "m2", "xrx0": "rx", "xrx4": "rx", "xpl1": "loads", "xrl12": "loads",
             "xpl2": "loads", "xrl20": "loads", "xcf3": "gate_coupling", "xrf": "gate_coupling",
-            "xm1r": "bias", "xrr4": "bias", "xcg": "bias", "xm2r": "bias", "xsw2": "bank",
+            "xm1r": "bias", "xrr4": "bias", "xcg": "bias", "xm2r0": "gate_coupling", "xsw2": "bank",
             "xcbb1a5": "bank", "xcina3": "lna_other"}
 
 

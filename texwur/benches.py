@@ -39,6 +39,15 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def current_ratio(time, across_p, across_n, freq, start, stop):
+    """Signal current into lna_n's mixer input over lna_p's, from the voltages across equal coupling capacitors."""
+    current_p = abs(measure.complex_bin(time, across_p, freq, start, stop))
+    current_n = abs(measure.complex_bin(time, across_n, freq, start, stop))
+    if current_p == 0:
+        raise measure.MeasurementError("no signal across lna_p's coupling capacitor")
+    return current_n / current_p
+
+
 # BENCHES
 
 def rx():
@@ -48,7 +57,8 @@ def rx():
     time, (ip, in_, qp, qn) = measure.read_wrdata(folder / "rx_baseband.txt", 4)
     ptime, (port_v, port_i, supply_i, clkp_v, clkp_i, clkn_v, clkn_i, ibias_v) = \
         measure.read_wrdata(folder / "rx_port.txt", 8)
-    if not np.array_equal(time, ptime):
+    mtime, (lna_p, mixer_p, lna_n, mixer_n) = measure.read_wrdata(folder / "rx_mixer.txt", 4)
+    if not (np.array_equal(time, ptime) and np.array_equal(time, mtime)):
         raise measure.MeasurementError("the rx records differ in time")
     complete(time, tstop)
     start, stop = time[-1] - window, time[-1]
@@ -72,6 +82,7 @@ def rx():
         "gain_lower_db": reject["gain_lower_db"],
         "image_ratio_db": reject["image_ratio_db"],
         "power_mw": -vdd * mean(time, supply_i, start, stop) * 1e3,
+        "current_ratio": current_ratio(time, lna_p - mixer_p, lna_n - mixer_n, f_want, start, stop),
         "clock_power_mw": -(mean(time, clkp_v * clkp_i, start, stop)
                             + mean(time, clkn_v * clkn_i, start, stop)) * 1e3,
         "ibias_power_mw": mean(time, ibias_v, start, stop) * ibias_ref * 1e3,

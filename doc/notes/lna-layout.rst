@@ -32,8 +32,9 @@ construction.
 
 The LNA core sits west of the bank in rows, each inside one substrate ring
 with tap strips between the transistor rows. From the bottom: the replica
-chain, R_X, M1's replica, M1, M2's replica, M2 in two rows, R_F with the two
-sleep clamps, and the load poly (three units for the common-gate branch, 21
+chain with the upper string of M2's replica divider beside it, R_X with the
+lower string, M1's replica, M1, M2 in two rows, R_F with the two sleep
+clamps, and the load poly (three units for the common-gate branch, 21
 for the common-source branch, each group together). The load switches sit
 above in their own n-well, the common-gate one in one row and the
 common-source one in two, with an n-tap ring and n-tap strips between the
@@ -41,6 +42,13 @@ rows. Every transistor and resistor terminal leaves on metal 2 to a vertical
 metal 3 bus of its net, and the buses run between the core and C_in. C_G
 and the C_F column stand above the core, and C_in (with X on its middle
 plates and rf_in on metal 3 and metal 5) lies furthest west.
+
+Each row of M2 holds a dummy finger, 32 M2 fingers, two replica fingers,
+32 M2 fingers and a dummy finger, so the replica's centroid is M2's. The M2
+segments are tapped on metal 4, which passes over the replica and the
+dummies to the buses. The replica's drain and gate rise on metal 3 above the
+rows and reach their buses on metal 2, and its sources and the dummies go
+to the tap strip below each row.
 
 Every port is labelled on metal in the top cell. rf_in is on metal 3 at the
 west edge of C_in, the phases on metal 2 just outside the bank ring, and the
@@ -89,7 +97,7 @@ script calls it with ``min_allc 0`` and joins the end contacts with poly, li
 and metal 1 bars.
 
 We draw the core devices at the schematic's sizes. M2 and the
-common-source load switch are split into two equal rows, which LVS merges
+common-source load switch are split into equal parts, which LVS merges
 back into one device each.
 
 .. list-table::
@@ -98,9 +106,13 @@ back into one device each.
    * - Device
      - Drawn
    * - M2
-     - 2 rows of 56 fingers, 3.2 um each (358.4 um)
+     - 4 segments of 32 fingers, 3.2 um each (409.6 um), two a row
    * - M2's replica
-     - 1 finger, 1.6 um
+     - 2 fingers of 3.2 um in the middle of each M2 row (12.8 um)
+   * - Dummies
+     - 1 finger of 3.2 um at each end of each M2 row
+   * - Replica divider
+     - 9 and 13 units in series, 0.69 um by 7.1 um
    * - Common-source load switch
      - 2 rows of 47 fingers, 5 um each (470 um)
    * - Common-source load poly
@@ -114,9 +126,9 @@ back into one device each.
    * - R_F
      - 1 unit, 0.69 um by 7.1 um
 
-The sizes that a later redesign may change (M2's fingers and its replica's
-width, C_F, C_G, R_F's length, R_X's units and the load units and switches)
-are variables at the top of the script.
+The sizes that a later redesign may change (M2's fingers, its replica's
+fingers and the divider's units, C_F, C_G, R_F's length, R_X's units and the
+load units and switches) are variables at the top of the script.
 
 The cell is 670.1 um by 523.6 um (350,864 um^2). It was 462.6 um tall
 before the redesign. The C_F column is 55 um taller with five units of

@@ -21,3 +21,9 @@ better device for noise and input capacitance, and needs the rx bench to
 take M2's current in a way that does not name its model. That probe will
 break in the same way once the rx bench runs on the extracted lna, whose
 devices are renumbered.
+
+The benches no longer take M2's current from a device probe, and M2 is now
+an nfet_01v8 at L = 0.15 um at the noise-cancelling balance (see the note
+on M2 at the balance). The rx bench's current_ratio reads the mixer's input
+currents from the voltages across its two equal coupling capacitors, which
+holds for the extracted lna as well.

@@ -105,9 +105,10 @@ Design decisions
   estimate by about 0.25 dB (see the note on S11 at ss and 85 C).
 - **R_B 4.0 kohm, C_B 10.7 pF.** The buffer's own R_B noise falls against
   the gain. The baseband pole stays at 3.4 MHz.
-- **Not done.** A regular-threshold M2 is the better device (gamma 1.1 to
-  1.2, less gate capacitance) but breaks the rx bench's probe (see its
-  note). Larger mixer switches would lower the held-on switch share, but
+- **Not done here.** A regular-threshold M2 is the better device (gamma
+  1.1 to 1.2, less gate capacitance) but broke the rx bench's probe (see its
+  note). It was taken later, at the balance (see the note on M2 at the
+  balance). Larger mixer switches would lower the held-on switch share, but
   load the LO drivers.
 
 Results

@@ -11,3 +11,7 @@ Fix: M1, M2 and their replicas are at L = 0.2 um, and the finger counts
 operating point at tt. That trim was made in scratch runs that were not
 kept. The active power of the rx bench at tt, 868 MHz, printed by every CI
 run, carries the LNA's current.
+
+M2's one-finger replica was later replaced by four full M2 fingers at
+L = 0.15 um in M2's own rows, with a poly divider that lifts the replica's
+drain towards M2's V_DS (see the note on M2 at the balance).
