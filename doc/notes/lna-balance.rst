@@ -141,8 +141,8 @@ temp=85 --at flo=868e6``. Each run had an ``--out`` folder of its own.
      - 23.45
      - 16.51
      - 1.18
-     - NF_C
-     - S11_C
+     - 8.03
+     - -9.19
 
 The second cut's current_ratio comes from an rx run on its own netlist at
 the commit before this change, with the new probe. Its other figures are
@@ -205,4 +205,91 @@ F_LNA from 3.40 to 3.38 and were not taken, because the match at ss and
 Results
 -------
 
-RESULTS_C
+We kept C. Its figures on the extracted lna, against the second cut's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second cut
+     - C
+     - Run
+   * - power at tt (mW)
+     - 21.14
+     - 16.51
+     - rx, tt
+   * - S11 at tt (dB)
+     - -9.27
+     - -9.47
+     - rx, tt
+   * - gain at tt (dB)
+     - 25.85
+     - 23.45
+     - rx, tt
+   * - rejection at tt (dB)
+     - 16.73
+     - 16.70
+     - rx, tt
+   * - current_ratio at tt
+     - 2.10
+     - 1.18
+     - rx, tt
+   * - NF at ff (dB)
+     - 8.05
+     - 8.03
+     - nf, ff
+   * - S11 of the lna at ss, 85 C (dB)
+     - -8.87
+     - -9.19
+     - front, ss, 85 C
+
+The gain at tt is 2.4 dB lower, because M2 no longer carries twice M1's
+signal. The noise estimate at ff kept its figure (F_LNA 3.78 against 4.09,
+the post term 1.06), M2's share of the LNA's output noise fell from 48.7 %
+to 40.7 % and M1's is 1.1 %.
+
+With mismatch (``signoff sim signoff/texwur.toml rx --corner tt --samples 8
+--at flo=868e6 --at temp=27 -j 2``), the eight samples gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Most
+     - Sigma
+   * - power (mW)
+     - 16.10
+     - 17.17
+     - 0.34
+   * - gain (dB)
+     - 23.12
+     - 23.89
+     - 0.26
+   * - current_ratio
+     - 1.10
+     - 1.32
+     - 0.08
+   * - sideband (dB)
+     - 32.5
+     - 46.0
+     - 4.3
+   * - S11 (dB)
+     - -9.48
+     - -9.41
+     - 0.03
+
+The power's sigma is 0.34 mW against about 1.2 mW before, and includes the
+mismatch of the five mirror units. The power row with mismatch (24 mW)
+stands about 22 sigma away.
+
+The lna alone passed its own sign-off (``signoff run -j 2
+signoff/lna.toml``, SIGNOFF PASS): DRC clean in both decks, LVS matched, the
+bank_via fault caught, and the front bench's S11 at every corner from
+-10.56 to -9.14 dB, worst at ss and 868 MHz (-8.28 dB in the layout note's
+first run, before the match at ss and 85 C).
+
+Not run for this change: rx at ss and ff (the chain's S11, gain and
+rejection at those corners, and the s11_slow_hot row of the chain), the
+433 MHz cases, wake, sleep, lo and the model. The sleep current gains four
+hvt mirror units in the bias block, which are off in sleep.

@@ -139,8 +139,9 @@ Results
 -------
 
 All figures below come from one run of ``signoff run -j 2 signoff/lna.toml``
-on the layout script as committed with this note, which ended in SIGNOFF
-PASS. The bench ran on the extracted netlist (parasitics "c").
+on the layout script as committed with the note on M2 at the balance (M2 of
+128 regular-threshold fingers with its replica in its rows), which ended in
+SIGNOFF PASS. The bench ran on the extracted netlist (parasitics "c").
 
 .. list-table::
    :header-rows: 1
@@ -170,30 +171,41 @@ copy of one bank switch held on at the DC voltage of X.
      - switch_ohms
    * - tt
      - 433 MHz
-     - -10.12
-     - 19.34
+     - -10.44
+     - 19.21
    * - tt
      - 868 MHz
-     - -8.52
-     - 19.34
+     - -9.38
+     - 19.21
    * - ss
      - 433 MHz
-     - -9.98
-     - 19.01
+     - -10.20
+     - 18.87
    * - ss
      - 868 MHz
-     - -8.28
-     - 19.01
+     - -9.14
+     - 18.87
    * - ff
      - 433 MHz
-     - -10.19
-     - 18.87
+     - -10.56
+     - 18.77
    * - ff
      - 868 MHz
-     - -8.74
-     - 18.87
+     - -9.58
+     - 18.77
+   * - ss, 85 C
+     - 868 MHz
+     - -9.19
+     - 30.31
 
-The worst case is ss at 868 MHz, 0.28 dB inside the limit. On the schematic
+The worst case is ss at 868 MHz, 1.14 dB inside the limit.
+
+Earlier layout
+--------------
+
+In the first sign-off run of this layout, before the match at ss and 85 C
+and the balance change, the worst case was ss at 868 MHz, 0.28 dB inside the
+limit. On the schematic
 the same bench gave -10.33 dB at tt and -9.95 dB at ss, both at 868 MHz
 (``signoff sim signoff/lna.toml front --corner tt --schematic --at
 flo=868e6``, and the same with ``--corner ss``). The layout loses 1.8 dB at
