@@ -289,7 +289,12 @@ bank_via fault caught, and the front bench's S11 at every corner from
 -10.56 to -9.14 dB, worst at ss and 868 MHz (-8.28 dB in the layout note's
 first run, before the match at ss and 85 C).
 
-Not run for this change: rx at ss and ff (the chain's S11, gain and
-rejection at those corners, and the s11_slow_hot row of the chain), the
-433 MHz cases, wake, sleep, lo and the model. The sleep current gains four
+The chain at ss and 868 MHz (rx, ``--corner ss --samples 0 --at
+flo=868e6`` with ``--at temp=85`` or ``--at temp=-40``) gave S11 of
+-9.17 dB at 85 C (the chain's s11_slow_hot row, -8.82 dB before) and
+-9.15 dB at -40 C (-8.80 dB before), gain 22.80 and 24.40 dB and rejection
+17.03 and 17.78 dB.
+
+Not run for this change: rx at ff (the gain's worst corner before, 23.98 dB),
+the 433 MHz cases of the chain, wake, sleep, lo and the model. The sleep current gains four
 hvt mirror units in the bias block, which are off in sleep.
