@@ -295,6 +295,7 @@ flo=868e6`` with ``--at temp=85`` or ``--at temp=-40``) gave S11 of
 -9.15 dB at -40 C (-8.80 dB before), gain 22.80 and 24.40 dB and rejection
 17.03 and 17.78 dB.
 
-Not run for this change: rx at ff (the gain's worst corner before, 23.98 dB),
-the 433 MHz cases of the chain, wake, sleep, lo and the model. The sleep current gains four
-hvt mirror units in the bias block, which are off in sleep.
+Not run for this change: rx at ff (the gain's worst corner before,
+23.98 dB), the 433 MHz cases of the chain, wake, sleep, lo and the model.
+The sleep current gains four hvt mirror units in the bias block, which are
+off in sleep.
