@@ -32,8 +32,9 @@ construction.
 
 The LNA core sits west of the bank in rows, each inside one substrate ring
 with tap strips between the transistor rows. From the bottom: the replica
-chain, R_X, M1's replica, M1, M2's replica, M2 in two rows, R_F with the two
-sleep clamps, and the load poly (three units for the common-gate branch, 21
+chain with the upper string of M2's replica divider beside it, R_X with the
+lower string, M1's replica, M1, M2 in two rows, R_F with the two sleep
+clamps, and the load poly (three units for the common-gate branch, 21
 for the common-source branch, each group together). The load switches sit
 above in their own n-well, the common-gate one in one row and the
 common-source one in two, with an n-tap ring and n-tap strips between the
@@ -41,6 +42,13 @@ rows. Every transistor and resistor terminal leaves on metal 2 to a vertical
 metal 3 bus of its net, and the buses run between the core and C_in. C_G
 and the C_F column stand above the core, and C_in (with X on its middle
 plates and rf_in on metal 3 and metal 5) lies furthest west.
+
+Each row of M2 holds a dummy finger, 32 M2 fingers, two replica fingers,
+32 M2 fingers and a dummy finger, so the replica's centroid is M2's. The M2
+segments are tapped on metal 4, which passes over the replica and the
+dummies to the buses. The replica's drain and gate rise on metal 3 above the
+rows and reach their buses on metal 2, and its sources and the dummies go
+to the tap strip below each row.
 
 Every port is labelled on metal in the top cell. rf_in is on metal 3 at the
 west edge of C_in, the phases on metal 2 just outside the bank ring, and the
@@ -89,7 +97,7 @@ script calls it with ``min_allc 0`` and joins the end contacts with poly, li
 and metal 1 bars.
 
 We draw the core devices at the schematic's sizes. M2 and the
-common-source load switch are split into two equal rows, which LVS merges
+common-source load switch are split into equal parts, which LVS merges
 back into one device each.
 
 .. list-table::
@@ -98,9 +106,13 @@ back into one device each.
    * - Device
      - Drawn
    * - M2
-     - 2 rows of 56 fingers, 3.2 um each (358.4 um)
+     - 4 segments of 32 fingers, 3.2 um each (409.6 um), two a row
    * - M2's replica
-     - 1 finger, 1.6 um
+     - 2 fingers of 3.2 um in the middle of each M2 row (12.8 um)
+   * - Dummies
+     - 1 finger of 3.2 um at each end of each M2 row
+   * - Replica divider
+     - 9 and 13 units in series, 0.69 um by 7.1 um
    * - Common-source load switch
      - 2 rows of 47 fingers, 5 um each (470 um)
    * - Common-source load poly
@@ -114,9 +126,9 @@ back into one device each.
    * - R_F
      - 1 unit, 0.69 um by 7.1 um
 
-The sizes that a later redesign may change (M2's fingers and its replica's
-width, C_F, C_G, R_F's length, R_X's units and the load units and switches)
-are variables at the top of the script.
+The sizes that a later redesign may change (M2's fingers, its replica's
+fingers and the divider's units, C_F, C_G, R_F's length, R_X's units and the
+load units and switches) are variables at the top of the script.
 
 The cell is 670.1 um by 523.6 um (350,864 um^2). It was 462.6 um tall
 before the redesign. The C_F column is 55 um taller with five units of
@@ -127,8 +139,9 @@ Results
 -------
 
 All figures below come from one run of ``signoff run -j 2 signoff/lna.toml``
-on the layout script as committed with this note, which ended in SIGNOFF
-PASS. The bench ran on the extracted netlist (parasitics "c").
+on the layout script as committed with the note on M2 at the balance (M2 of
+128 regular-threshold fingers with its replica in its rows), which ended in
+SIGNOFF PASS. The bench ran on the extracted netlist (parasitics "c").
 
 .. list-table::
    :header-rows: 1
@@ -158,30 +171,41 @@ copy of one bank switch held on at the DC voltage of X.
      - switch_ohms
    * - tt
      - 433 MHz
-     - -10.12
-     - 19.34
+     - -10.44
+     - 19.21
    * - tt
      - 868 MHz
-     - -8.52
-     - 19.34
+     - -9.38
+     - 19.21
    * - ss
      - 433 MHz
-     - -9.98
-     - 19.01
+     - -10.20
+     - 18.87
    * - ss
      - 868 MHz
-     - -8.28
-     - 19.01
+     - -9.14
+     - 18.87
    * - ff
      - 433 MHz
-     - -10.19
-     - 18.87
+     - -10.56
+     - 18.77
    * - ff
      - 868 MHz
-     - -8.74
-     - 18.87
+     - -9.58
+     - 18.77
+   * - ss, 85 C
+     - 868 MHz
+     - -9.19
+     - 30.31
 
-The worst case is ss at 868 MHz, 0.28 dB inside the limit. On the schematic
+The worst case is ss at 868 MHz, 1.14 dB inside the limit.
+
+Earlier layout
+--------------
+
+In the first sign-off run of this layout, before the match at ss and 85 C
+and the balance change, the worst case was ss at 868 MHz, 0.28 dB inside the
+limit. On the schematic
 the same bench gave -10.33 dB at tt and -9.95 dB at ss, both at 868 MHz
 (``signoff sim signoff/lna.toml front --corner tt --schematic --at
 flo=868e6``, and the same with ``--corner ss``). The layout loses 1.8 dB at
