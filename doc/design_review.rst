@@ -353,6 +353,20 @@ unless named otherwise.
        mismatch.
      - ``tests/test_results.py`` (own conditions only, crossings in either
        order, typical conditions, words, garbled conditions fail).
+   * - R5.3
+     - The datasheet lacked what an integrator needs at the pins and did not
+       say which blocks are drawn.
+     - low
+     - The datasheet opens with the drawn blocks and has an interface table.
+       The clocks' input capacitance, ibias's compliance and en's threshold
+       are not measured yet and stand in the pending list.
+     - None yet; the pending list's datasheet row.
+   * - R5.4
+     - The datasheet's tables from runs were typed, not generated.
+     - low
+     - None yet. The tables stay typed, each naming its run, and the item
+       stands in the pending list.
+     - None yet.
    * - R5.5
      - The model read 5 to 8 dB below the transistors at 50 to 100 MHz
        offset, where its out-of-band IIP3 is taken, because C_mx was read at
@@ -380,6 +394,36 @@ unless named otherwise.
        known-answer chain), ``tests/test_nf.py`` (swapped gains fail),
        ``tests/test_benches.py``; ``tests/mutants.py`` holds a break of
        each.
+   * - R5.8
+     - M2's current came from a 1.6 um replica at 224:1 whose drain sat at
+       0.70 V against M2's 1.17 V. In twelve mismatch samples M2 ran from
+       4.59 to 6.49 mA, which put the 24 mW power row at about +2.3 sigma.
+     - high
+     - The replica is four full M2 fingers in M2's rows with dummies at the
+       row ends, and a poly divider holds its drain at 1.69 times its gate.
+     - Project rows power_mismatch and gain_mismatch, 8 samples at tt,
+       868 MHz: 16.10 to 17.17 mW (sigma 0.34 mW) and 23.12 to 23.89 dB in
+       the runs of the lna balance note.
+   * - R5.9
+     - M2 cancelled M1's noise about twice too hard: lna_n carried about
+       twice lna_p's signal current into the mixer, and half of M2's 5.5 mA
+       was lost in its own load.
+     - medium
+     - M2 is an nfet_01v8 of 128 fingers at about 2.9 mA, the lna is
+       redrawn, and rx prints the ratio of the two mixer input currents.
+     - rx.current_ratio (1.18 at tt, 868 MHz, against 2.10 before); power
+       16.51 mW at tt, S11 -9.19 dB at ss, 85 C (lna alone), NF 8.03 dB
+       at ff, gain 23.45 dB at tt, all in the lna balance note. The gain
+       fell 2.4 dB.
+   * - R5.10
+     - The LO pulses at ss, 1.7 V, 85 C, 900 MHz were 20.32 % wide against
+       the 20 % floor, and with mismatch every sample there fails (narrowest
+       17.29 %).
+     - high
+     - Not mended. Four schematic changes were tried (LO slow-hot mismatch
+       note); none kept the tt dead-time row and widened the slow pulses.
+     - Project row lo_logic_slow_hot_mismatch, 8 samples at ss, 85 C,
+       900 MHz, pending with its figure.
    * - R5.11
      - The front bench drove the drawn bank from pulse sources with a fixed
        30 ps dead time, where the LO path gives 71 ps at ss.

@@ -47,9 +47,9 @@ proc rect {layer x1 y1 x2 y2} {
 # vias from metal level 'from' up to 'to' (0 is li) over one rectangle
 proc vias {from to x1 y1 x2 y2} {
     for {set n $from} {$n < $to} {incr n} {
-        set e [lindex $::enclose $n]
-        rect [lindex $::metal $n] [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
-        rect [lindex $::metal [expr {$n + 1}]] [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+        set margin [lindex $::enclose $n]
+        rect [lindex $::metal $n] [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+        rect [lindex $::metal [expr {$n + 1}]] [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
     }
     for {set n $from} {$n < $to} {incr n} {
         rect [lindex $::cut $n] $x1 $y1 $x2 $y2
@@ -57,8 +57,8 @@ proc vias {from to x1 y1 x2 y2} {
 }
 
 proc via_at {from to x y {size 0.4}} {
-    set h [expr {max($size, $from == 4 || $to == 5 ? 1.2 : $size) / 2.0}]
-    vias $from $to [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set half_side [expr {max($size, $from == 4 || $to == 5 ? 1.2 : $size) / 2.0}]
+    vias $from $to [expr {$x - $half_side}] [expr {$y - $half_side}] [expr {$x + $half_side}] [expr {$y + $half_side}]
 }
 
 # rotation of a point by quarter turns, as the arm instances are placed
@@ -348,8 +348,8 @@ proc tap {net x y {from m2} {width 0.5}} {
     if {$from eq "m1"} {
         via_at 1 2 $x $y 0.3
     }
-    set h [expr {$width / 2.0}]
-    rect m2 $bx [expr {$y - $h}] $x [expr {$y + $h}]
+    set half_width [expr {$width / 2.0}]
+    rect m2 $bx [expr {$y - $half_width}] $x [expr {$y + $half_width}]
     via_at 2 3 $bx $y 0.3
     lappend ::taps($net) $y
 }

@@ -11,7 +11,7 @@ threshold is near 1.05 V at tt and higher at ss, -40 C.
   M1 in triode. ss at 85 C failed the same way.
 
 Fix: each load is now the hvt PMOS used as a switch (100 um for lna_p and
-200 um for lna_n, still in triode with a small drop across it) in series
+470 um for lna_n, still in triode with a small drop across it) in series
 with poly resistors that set the resistance. The operating points of the
 first cut came from scratch runs of the LNA alone that were not kept. The
 rx bench at ss and ff, which every CI run makes, shows the chain working
