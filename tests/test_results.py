@@ -87,6 +87,7 @@ def test_summary_takes_the_worst_over_the_rows_own_runs_in_either_order(order):
             record("texwur:gain", "ff flo=433e6", 23.1)]
     line = summarise({"texwur:gain": SUMMARY_ROWS["texwur:gain"]}, [runs[k] for k in order])[0]
     assert line["Worst"] == "22.5 dB" and line["Conditions"] == "ss, 1.7 V, -40 C, 868 MHz"
+    assert line["Margin"] == "4.5 dB"
     assert line["Typical"] == "24 dB" and line["From"] == "schematic, extracted lna" and line["Run"] == "ci"
 
 
@@ -94,7 +95,7 @@ def test_summary_leaves_out_conditions_that_the_row_does_not_cover():
     values = [record("texwur:power", "tt flo=868e6", 21.1), record("texwur:power", "ff flo=868e6", 23.9),
               record("texwur:power", "tt flo=433e6", 22.0), record("texwur:power", "tt flo=868e6 temp=85", 22.5)]
     line = summarise({"texwur:power": SUMMARY_ROWS["texwur:power"]}, values)[0]
-    assert line["Worst"] == "21.1 mW" and line["Typical"] == "21.1 mW"
+    assert line["Worst"] == "21.1 mW" and line["Typical"] == "21.1 mW" and line["Margin"] == "2.9 mW"
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -150,7 +151,7 @@ def test_summary_file_gives_the_readme_table(tmp_path):
     results.write_summary(path, results.summary({"texwur:gain": SUMMARY_ROWS["texwur:gain"]}, values, None,
                                                 {"texwur": CORNERS}))
     text = results.summary_table(path)
-    assert text.splitlines()[2] == ("| texwur:gain | at least 18 dB | 24 dB | 24 dB | tt, 1.8 V, 27 C, 868 MHz | "
+    assert text.splitlines()[2] == ("| texwur:gain | at least 18 dB | 24 dB | 24 dB | 6 dB | tt, 1.8 V, 27 C, 868 MHz | "
                                     "extracted layout | ci |  |  |  |")
 
 
@@ -161,3 +162,9 @@ def test_garbled_summary_file_fails(tmp_path):
         results.summary_table(path)
     with pytest.raises(MeasurementError):
         results.summary_table(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("row, value, expected", [({"min": 18}, 23.5, 5.5), ({"max": -8}, -9.25, 1.25),
+                                                  ({"max": -8}, -7.5, -0.5), ({"min": 0, "max": 1}, 0.8, 0.2)])
+def test_margin_is_the_distance_inside_the_limit(row, value, expected):
+    assert results.margin(row, value) == pytest.approx(expected)
