@@ -122,6 +122,121 @@ configuration that gave phgen and lodrv their layout and extracted keys, one run
   and the phase input rises in 116 ps in place of 79 ps. The drivers must be sized again for the
   drawn loads. Until they are, the texwur configuration keeps the schematics of the LO path.
 
+Sizing for the drawn loads
+--------------------------
+
+We looked for sizes that carry the drawn wiring by scaling device widths, with their junction
+areas and perimeters, in copies of the lo run folders of ``signoff sim signoff/texwur.toml lo
+--samples 0 -j 1`` (commit f96ac00), run with a configuration copy that gave phgen and lodrv their
+layout and extracted keys. The extracted wiring was kept as drawn, so a redraw would add a little
+more. Each row below is one ngspice run of the lo deck at tt, 400 MHz and one at ss, 85 C, 900
+MHz, read by the lo post script. Factors multiply the present widths: phgen's clocked pull-ups
+and its NMOS stacks, lodrv's first stage (PMOS and NMOS), its second stage, and lodiv's gating
+clock pull-down (1.3 um now).
+
+.. list-table::
+   :header-rows: 1
+
+   * - phgen
+     - lodrv first stage P, N
+     - lodrv second stage
+     - lodiv pull-down
+     - tt, 400 MHz: failures, dead time at turn-on and vdd/2
+     - ss, 85 C, 900 MHz: failures, widths
+   * - 1
+     - 1, 1
+     - 1
+     - 1
+     - 0, 25.6 and 14.1 ps
+     - no pulses
+   * - 1
+     - 2, 2
+     - 1
+     - 1
+     - not run
+     - no pulses
+   * - N only 2
+     - 2, 2
+     - 1
+     - 1
+     - not run
+     - 208, 31.3 to 33.9 % (overlap)
+   * - 2
+     - 2, 2
+     - 1
+     - 1
+     - 206, 8.6 and -2.7 ps
+     - 208, 17.7 to 19.7 %
+   * - 2
+     - 2, 2
+     - 1
+     - 2
+     - 0, 86.7 and 75.6 ps
+     - no pulses
+   * - 2
+     - 2, 2
+     - N 1.6
+     - 1.4
+     - 0, 13.8 and 3.0 ps
+     - no gaps
+   * - 2
+     - 2, 2
+     - N 2
+     - 1.3
+     - 208, -9.1 and -19.5 ps
+     - 208, 10.1 to 17.5 %
+   * - 2
+     - 3, 2
+     - N 1.3
+     - 1.4
+     - 208, -5.0 and -16.1 ps
+     - 208, 12.1 to 17.0 %
+   * - 2
+     - 4, 2
+     - N 1.6
+     - 1.5
+     - 208, -34.2 and -45.1 ps
+     - 208, 13.8 to 19.9 %
+   * - 2
+     - 2, 2
+     - 1.5
+     - 1.5
+     - 0, 60.4 and 50.4 ps
+     - no pulses
+   * - 1.5
+     - 2, 2
+     - 1.3
+     - 1.3
+     - 0, 42.7 and 32.2 ps
+     - no pulses
+   * - 2
+     - 2.5, 2
+     - 1
+     - 1.2
+     - 0, 13.4 and 2.3 ps
+     - 208, 13.0 to 16.2 %
+   * - 2.5
+     - 2, 2
+     - 1
+     - 1.3
+     - 0, 43.4 and 32.2 ps
+     - no gaps
+
+No set holds both ends. The widest ss pulses (17.7 %) come with too little dead time at tt,
+and every set with 30 ps or more at tt loses the pulses at ss. Waveforms of the internal nodes
+show why. At ss, 85 C and 900 MHz a phase is one gating clock window, about 250 ps, and p0b is
+below vdd/2 for about 200 ps of it. With its drawn 12 fF, the first stage output then peaks at
+0.9 to 1.6 V, the second stage output dips to 0.8 to 1.3 V and the last stage never switches.
+A larger first stage loads p0b and makes it slower in turn, and a larger second stage loads the
+first. A stronger gating clock pull-down moves the interlock's delay at tt a lot (13 to 64 ps
+from 1.3 to 2.6 um) and at ss shortens the gated window further.
+
+The drivers' three stages and phgen's NAND do not keep full swing through a 250 ps window at
+ss and 85 C with the drawn wiring, so uniform scaling will not close both corners. Shorter
+first and second stage wiring, or fewer stages between the gating clock and the switch, is
+still to be tried. phgen and lodrv keep their drawn sizes, and the texwur configuration keeps
+the schematics of the LO path.
+
 The leaves' own rows are in ``signoff/lo.toml``. ``signoff run signoff/lo.toml -j 2`` gives
 lodiv_toggle met on the schematic (0 failures at ss, -40 and 85 C, 2.3 GHz clock), phgen_order
 met with the drawn phgen (0 failures at tt, ss and ff, 400 and 900 MHz, gaps at vdd/2 of -41.6 to
