@@ -221,9 +221,86 @@ clock pull-down (1.3 um now).
      - 1.3
      - 0, 43.4 and 32.2 ps
      - no gaps
+   * - 2
+     - 2, 1
+     - 1
+     - 1.5
+     - 206, -10.6 and -21.9 ps
+     - no gaps
+   * - 2
+     - 3, 1
+     - 1
+     - 1.6
+     - 206, -40.0 and -51.1 ps
+     - no gaps
 
-No set holds both ends. The widest ss pulses (17.7 %) come with too little dead time at tt,
-and every set with 30 ps or more at tt loses the pulses at ss. Waveforms of the internal nodes
+At ss the narrowest pulses were always ph0, ph1, mx0 and mx1 (17.8 % against 19.6 % for the
+others in the fourth row). Their selects qb and i leave lodiv one inverter ahead of q and ib,
+so at ss they change before the slowed gating clocks have fallen. In the runs below lodiv's i
+and qb output inverters are also halved (2/0.8 um in place of 4/1.6 um), which holds those
+selects back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phgen
+     - lodrv first stage P, N
+     - lodrv second stage
+     - lodiv pull-down
+     - tt, 400 MHz: failures, dead time at turn-on and vdd/2
+     - ss, 85 C, 900 MHz: failures, widths
+   * - 2
+     - 2, 2
+     - 1
+     - 1.3
+     - 0, 44.0 and 32.6 ps
+     - no pulses
+   * - 2
+     - 2, 2
+     - 1
+     - 1
+     - 206, 9.5 and -1.8 ps
+     - 208, 18.2 to 19.3 %
+   * - 2
+     - 2, 2
+     - 1
+     - 1.15
+     - 0, 28.7 and 17.4 ps
+     - 208, 10.0 to 11.7 %
+   * - 2
+     - 2, 2
+     - N 1.3
+     - 1.15
+     - 207, 5.4 and -5.3 ps
+     - 208, 16.1 to 17.4 %
+   * - 2
+     - 2, 2
+     - N 1.6
+     - 1.15
+     - 206, -10.3 and -20.7 ps
+     - 208, 19.0 to 20.1 %
+   * - 2
+     - 2, 2
+     - N 1.6
+     - 1.3
+     - 208, 5.1 and -5.5 ps
+     - 208, 9.8 to 13.8 %
+   * - 2
+     - 2, 2
+     - 1.4
+     - 1.15
+     - 0, 29.3 and 19.0 ps
+     - 208, 10.9 to 13.5 %
+
+No set holds both ends. The widest ss pulses (19.0 to 20.1 %) come with overlapping phases at
+tt, and every set with 17 ps or more at vdd/2 at tt gives ss pulses of 13.8 % or less, or none.
+The tt dead time moves far with small changes (28.7, 5.4 and -10.3 ps for second stage
+pull-downs of 1, 1.3 and 1.6 times, pull-down 1.15). In those three tt runs ckn crosses vdd/2
+about 20 ps after ckp, and p0b rises as p1b falls, so phgen hands on no dead time. All of it is
+the difference between the rising and the falling path through the drivers, about 250 ps each,
+and that difference grows two to three times at ss, 85 C, where it comes out of the window. With
+the drawn loads the dead time has to come from the interlock, whose delay scales with the
+corner far less, and the drivers have to be balanced so that they add none. Waveforms of the internal nodes
 show why. At ss, 85 C and 900 MHz a phase is one gating clock window, about 250 ps, and p0b is
 below vdd/2 for about 200 ps of it. With its drawn 12 fF, the first stage output then peaks at
 0.9 to 1.6 V, the second stage output dips to 0.8 to 1.3 V and the last stage never switches.
