@@ -291,6 +291,18 @@ selects back.
      - 1.15
      - 0, 29.3 and 19.0 ps
      - 208, 10.9 to 13.5 %
+   * - 2
+     - 2.5, 1
+     - N 2
+     - 1.6
+     - 206, -86.8 and -97.0 ps
+     - 208, 13.6 to 19.9 %
+   * - 2
+     - 2, 1
+     - N 2
+     - 1.8
+     - 206, -53.3 and -63.7 ps
+     - no pulses
 
 No set holds both ends. The widest ss pulses (19.0 to 20.1 %) come with overlapping phases at
 tt, and every set with 17 ps or more at vdd/2 at tt gives ss pulses of 13.8 % or less, or none.
