@@ -38,28 +38,28 @@ xmx0ap mx0a p0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0
 xmx0an mx0a p0b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx0bp mx0b mx0a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=8.7 l=0.15 nf=2 ad=1.261 as=2.523 pd=9.421 ps=18.84 $ trimmed so the mixer keeps about the bank's dead time at tt
 xmx0bn mx0b mx0a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx0cp mx0 mx0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15 $ a rise near the fall at ss keeps the 900 MHz pulse above 20 %
+xmx0cp mx0 mx0b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ a rise near the fall at ss keeps the 900 MHz pulse above 20 %
 xmx0cn mx0 mx0b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 xmx1ap mx1a p1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx1an mx1a p1b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx1bp mx1b mx1a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=8.7 l=0.15 nf=2 ad=1.261 as=2.523 pd=9.421 ps=18.84
 xmx1bn mx1b mx1a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx1cp mx1 mx1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15
+xmx1cp mx1 mx1b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.6
 xmx1cn mx1 mx1b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 xmx2ap mx2a p2b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx2an mx2a p2b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx2bp mx2b mx2a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=8.7 l=0.15 nf=2 ad=1.261 as=2.523 pd=9.421 ps=18.84
 xmx2bn mx2b mx2a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx2cp mx2 mx2b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15
+xmx2cp mx2 mx2b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.6
 xmx2cn mx2 mx2b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 xmx3ap mx3a p3b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmx3an mx3a p3b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmx3bp mx3b mx3a vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=8.7 l=0.15 nf=2 ad=1.261 as=2.523 pd=9.421 ps=18.84
 xmx3bn mx3b mx3a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmx3cp mx3 mx3b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=6 ad=4.93 as=6.573 pd=36.11 ps=48.15
+xmx3cp mx3 mx3b vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.6
 xmx3cn mx3 mx3b vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.029 as=3.045 pd=15.41 ps=23.12
 
 * SLEEP CLAMPS
