@@ -61,7 +61,7 @@ mutants:
 # build/layout/NAME.gds, which is extracted with parallel devices merged into
 # build/layout/NAME_merged.spice.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LEAVES := $(filter-out library,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
 layout: $(LEAVES:%=layout-%)
 
