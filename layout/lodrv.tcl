@@ -164,7 +164,7 @@ proc column {name a_p a_n b_p b_nf b_n c_p c_nf c_n c_nf_n} {
 set rails {p0b 19.7 p1b 19.7 p2b 19.7 p3b 19.7 en_l 1.5 vss 9.0 vdd_lo 30.0}
 
 column lodrv_bank 1.6 0.8 4.0 2 2.6 4.0 8 3.0 4
-column lodrv_mixer 1.8 0.9 4.35 2 2.8 5.67 6 3.5 4
+column lodrv_mixer 1.8 0.9 4.35 2 2.8 5.0 8 3.5 4
 
 # ROW
 # The mirrored bank column has its buses at the negated offsets.
