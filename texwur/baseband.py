@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from texwur import measure
+from texwur import benches, measure
 from texwur.benches import complete, environment, mean, report, stimulus
 
 # Output that each switch node reaches in LO phase k (the mixer map)
@@ -116,15 +116,7 @@ BENCHES = {"mixer": mixer, "cbuf": cbuf}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m texwur.baseband {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]]()
-    except measure.MeasurementError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return benches.main(argv, BENCHES, "texwur.baseband")
 
 
 if __name__ == "__main__":

@@ -172,12 +172,12 @@ def front():
 BENCHES = {"rx": rx, "wake": wake, "sleep": sleep, "lo": lo, "front": front}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m texwur.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES, module="texwur.benches"):
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]]()
+        benches[argv[1]]()
     except measure.MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,10 @@
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from texwur import measure
+from texwur.benches import environment
 
 # DIVIDER
 
@@ -115,15 +114,6 @@ def slowest_edge(time, waves, vdd, start, min_edges=10):
 
 
 # BENCHES
-
-def environment():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
-    return folder, vdd
-
 
 def record(folder, name, columns):
     stimulus = measure.read_printed(folder / "stimulus.txt", ["flo", "tstart", "tstop"])
