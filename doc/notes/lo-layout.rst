@@ -14,6 +14,9 @@ metal 4 rails across the row, and every port is labelled on metal in the top cel
   the left and the mixer driver on the right with their input buses facing. Each column holds
   the three inverters and the sleep clamp at its output. A first floorplan with the four bank
   columns beside the four mixer columns put 46 to 49 fF of wiring on each phase input.
+- The mixer columns' last pull-up is eight fingers of 5 um, redrawn from six of 5.67 um when the
+  schematic's mixer drivers went to 40 um for the drawn mixer's gate routes (note on the mixer
+  drivers). The wiring figures below were taken before that change.
 
 Both leaves have zero DRC errors in the kit's KLayout deck and in Magic's rules, and match their
 schematics (``signoff run signoff/lo.toml --only drc,lvs,pex``).
