@@ -128,17 +128,16 @@ Operating conditions
 Results
 -------
 
-Every row of the specification is below with its worst figure over the
-corners (tt; ss at 1.7 V and -40 C; ff at 1.9 V and 85 C) and the
-crossings run outside CI (ss and ff at 1.7 V and 85 C, ss with resistors
-and capacitors low, ff with them high, sf, fs and the clock's skew and duty
-cases), and its typical figure at tt. The chain's figures come from
-transistors with the extracted lna and the other blocks as schematics with
-their capacitors' bottom plates. The model rows come from the real-number
-model, whose parameters are taken from block simulations at the same corner.
-The table is generated into ``doc/results.csv`` by ``make results`` from the
-values of the runs that it names, and the README's table is made from the
-same file.
+Every row of the specification is below with its typical figure at tt,
+1.8 V, 27 C, and its worst figure over its own corners and conditions (tt;
+ss at 1.7 V and -40 C; ff at 1.9 V and 85 C) with its margin. The chain's
+figures come from transistors with the lna, the mixer and the buffers
+extracted and the LO path and bias as schematics. The model rows come from
+the real-number model, whose parameters are taken from block simulations
+at the same corner. The crossing columns are empty, because the crossings
+have not been run again with the drawn mixer and buffers. The table is
+generated into ``doc/results.csv`` by ``make results`` from the values of
+the runs that it names, and the README's table is made from the same file.
 
 .. csv-table::
    :file: results.csv

@@ -202,7 +202,7 @@ def table(rows, values, every_row=True, drawn=None, corners=None):
 
 
 def source_of(row, record, drawn):
-    if row["figure"].startswith("model.gain_error"):
+    if row["figure"] in ("model.gain_error_db", "model.offset_error_db"):
         return "model and transistors"
     if row["figure"].startswith("model."):
         return "model"

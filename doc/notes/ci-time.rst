@@ -304,6 +304,11 @@ fault included.
      - about 6 CPU-min
      - a chain transient, the block decks (about 45 CPU-s) and the model
        (about 90 CPU-s for 21 Icarus runs)
+   * - whole CI run (``.ci/run``)
+     - 32.6 min, 156 CPU-min
+     - clean clone of ae7caee, HOME set to a new folder, 8 cores, nothing else running. The
+       chain's spec check took 1107 s and its faults 421 s; the front bench now runs the whole
+       chain, twelve runs in the lna configuration.
    * - model bench, tt, 868 MHz
      - 7.7 min, 7.6 CPU-min
      - f508418, with the offset tones, the buffer fit and the IM3 of each
