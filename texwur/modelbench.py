@@ -20,7 +20,7 @@ PARAMETER_UNITS = {
 
 # The wanted tone and one small tone at each blocker offset, in series at the source. The
 # only product that falls on a measured bin is the 52 and 102 MHz pair's IM3 at 2 MHz, about
-# 110 dB below the wanted tone at this level.
+# 90 dB below the wanted tone at this level with the transistors' out-of-band IIP3 near +2 dBm.
 CHAIN = """\
 texwur chain for the model's comparison, in band and at the blocker offsets
 {common}

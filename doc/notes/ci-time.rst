@@ -316,6 +316,10 @@ fault included.
    * - ``make rx`` runs, schematic leaves and extracted lna
      - 2.7 min, 4.6 CPU-min
      - b5896d6, two runs at 27 C side by side
+   * - ``make setup rx`` on a fresh clone, empty HOME
+     - 3.3 min, 5.3 CPU-min
+     - the commit after ae7caee that holds its results table, with the venv made, the layouts
+       drawn and extracted, and the two runs
    * - front, ss, 85 C, 868 MHz, phases from the LO path
      - 2.9 CPU-min
      - the front bench of e95e19b onwards, which instances the whole top level
