@@ -1,4 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 # Every target runs in the project's virtual environment, so the benches'
 # posts (python3 -m ...) find NumPy however the system's python3 is managed.
@@ -6,7 +7,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup layout rx test pytest signoff pending readme mutants crossings datasheet plots results
+.PHONY: setup layout rx test pytest signoff $(SIGNOFF_RUNS) pending readme mutants crossings datasheet plots results
 
 setup: $(VENV)/.installed
 
@@ -21,7 +22,11 @@ rx: layout
 	signoff sim signoff/texwur.toml rx --corner tt --samples 0 --at flo=433e6,868e6 --at temp=27 -j 2
 	@$(PYTHON) -m texwur.results table signoff/texwur.toml:build/signoff/texwur.sim.rx/spec/values.csv
 
-test: pytest pending layout signoff
+# pytest and the configurations run side by side, each printing its output
+# when it ends. The chain configuration alone keeps few cores busy through its
+# long runs (nf, the model bench and its fault).
+test: pending layout
+	$(MAKE) --no-print-directory -j $(words pytest $(SIGNOFF_RUNS)) --output-sync=target pytest $(SIGNOFF_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -30,8 +35,11 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
-signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: layout
+	$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout

@@ -381,6 +381,18 @@ unless named otherwise.
        ``tests/test_model.py`` (a known-answer chain with and without the
        branch); the project row model_offset_agreement, pending at 1.69 dB
        (model note).
+   * - R5.6
+     - The documents had drifted from the runs: the review table's opening
+       said who did what rather than what was run, some rows cited figures
+       of earlier runs (the front bench as pending, -8.12 dB as the least
+       S11 margin), the loads note gave 200 um for 470 um, and the
+       datasheet counted three planted faults where there are four.
+     - low
+     - The opening says what was run and read, stale rows carry the figures
+       of the runs they name, the notes and the datasheet were brought up
+       to date, and one parser of printed figures serves every post.
+     - No automatic check covers the text. ``tests/test_lo.py`` covers
+       the shared parser.
    * - R5.7
      - The model's gain error lost its absolute value and the tests passed,
        the model's gain was only held to 18 to 30 dB, the noise estimate

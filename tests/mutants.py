@@ -49,6 +49,7 @@ MUTATIONS = [
     ("texwur/blocks.py", "    if error > BUFFER_FIT:\n", "    if False:\n"),
     ("model/texwur_mixer.sv", "      i_in[k] = v_bb[k] / r_buffer + i_branch;", "      i_in[k] = v_bb[k] / r_buffer;"),
     ("model/texwur_mixer.sv", "    for (int k = 0; k < 4; k++) v_bb[k] = j_bb[k] / y_bb;", "    for (int k = 0; k < 4; k++) v_bb[k] = v_bb[k];"),
+    ("texwur/modelbench.py", '    if abs(values["f_if"] / model.WANTED_IF - 1) > 1e-9:\n', "    if False:\n"),
 ]
 
 

@@ -382,10 +382,11 @@ def test_model_meets_the_known_gain(tmp_path, branch):
 
 # GAINS AT THE BLOCKER OFFSETS
 
-def offset_record(folder, gains_db, wanted_db=25.0, flo=868e6, amplitude=2e-3, stop=1.3e-6, step=50e-12):
+def offset_record(folder, gains_db, wanted_db=25.0, flo=868e6, amplitude=2e-3, stop=1.3e-6, step=50e-12,
+                  f_if=2e6):
     """A matched chain with a known I gain in band and known I + jQ gains at the blocker offsets."""
     time = np.arange(0, stop + step / 2, step)
-    tones = [(2e6, wanted_db)] + list(zip(model.BLOCKER_OFFSETS, gains_db))
+    tones = [(f_if, wanted_db)] + list(zip(model.BLOCKER_OFFSETS, gains_db))
     emf = sum(amplitude * np.cos(2 * math.pi * (flo + offset) * time + 0.2 * k) for k, (offset, _) in enumerate(tones))
     z = sum(amplitude * 10 ** (gain / 20) * np.exp(1j * (2 * math.pi * offset * time + 0.2 * k))
             for k, (offset, gain) in enumerate(tones))
@@ -395,7 +396,7 @@ def offset_record(folder, gains_db, wanted_db=25.0, flo=868e6, amplitude=2e-3, s
         data[:, 2 * k], data[:, 2 * k + 1] = time, column
     np.savetxt(folder / "model_chain.txt", data, fmt="%.12e")
     (folder / "model_chain_stimulus.txt").write_text(
-        f"flo = {flo:.12e}\nf_if = 2e6\namp = {amplitude:.12e}\ntstop = {stop:.12e}\nwindow = 1e-6\n")
+        f"flo = {flo:.12e}\nf_if = {f_if:.12e}\namp = {amplitude:.12e}\ntstop = {stop:.12e}\nwindow = 1e-6\n")
 
 
 @pytest.mark.parametrize("gains", [(9.0, 2.5, -4.0), (-4.0, 2.5, 9.0)])
@@ -416,6 +417,13 @@ def test_chain_gains_fail_on_a_cut_record_or_another_lo(tmp_path):
     offset_record(tmp_path, (9.0, 2.5, -4.0))
     with pytest.raises(MeasurementError):
         modelbench.chain_gains(tmp_path, 433e6)
+
+
+def test_chain_gains_fail_on_another_if(tmp_path):
+    # a whole record at a 3 MHz IF, which the block runs and the model did not take
+    offset_record(tmp_path, (9.0, 2.5, -4.0), f_if=3e6)
+    with pytest.raises(MeasurementError):
+        modelbench.chain_gains(tmp_path, 868e6)
 
 
 def test_chain_deck_puts_a_source_at_each_offset():

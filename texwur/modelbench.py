@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from texwur import blocks, measure, model, nf
@@ -50,6 +51,9 @@ def chain_gains(folder, flo):
     values = measure.read_printed(folder / "model_chain_stimulus.txt", ["flo", "f_if", "amp", "tstop", "window"])
     if abs(values["flo"] / flo - 1) > 1e-9:
         raise measure.MeasurementError(f"the chain ran at {values['flo']:g} Hz, the corner asks {flo:g} Hz")
+    if abs(values["f_if"] / model.WANTED_IF - 1) > 1e-9:
+        raise measure.MeasurementError(
+            f"the chain's IF is {values['f_if']:g} Hz, the block runs and the model take {model.WANTED_IF:g} Hz")
     time, (ip, in_, qp, qn, port_v, port_i) = measure.read_wrdata(folder / "model_chain.txt", 6)
     complete(time, values["tstop"])
     start, stop = time[-1] - values["window"], time[-1]
@@ -84,18 +88,24 @@ def main():
     except (KeyError, ValueError) as error:
         raise measure.MeasurementError(f"bench environment incomplete: {error}") from None
 
-    # TRANSISTORS
-    nf.run(folder, "model_chain", chain_deck(nf.chain_common(folder, "model_chain", header, netlist)))
-    transistor_db, transistor_offsets, values = chain_gains(folder, flo)
+    # The chain transient is the longest run, so the block runs and the model
+    # go beside it rather than after it.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        chain = pool.submit(nf.run, folder, "model_chain",
+                            chain_deck(nf.chain_common(folder, "model_chain", header, netlist)))
 
-    # BLOCK PARAMETERS
-    params = blocks.parameters(folder, header, netlist, flo, values["f_if"])
-    extra = {"two_tone_x_mv": params.pop("two_tone_x_mv")}
-    params_path = folder / "model_params.json"
-    params_path.write_text(json.dumps(params, indent=1) + "\n")
+        # BLOCK PARAMETERS
+        params = blocks.parameters(folder, header, netlist, flo, model.WANTED_IF)
+        extra = {"two_tone_x_mv": params.pop("two_tone_x_mv")}
+        params_path = folder / "model_params.json"
+        params_path.write_text(json.dumps(params, indent=1) + "\n")
 
-    # MODEL
-    figures = model_figures(params_path, folder)
+        # MODEL
+        figures = model_figures(params_path, folder)
+
+        # TRANSISTORS
+        chain.result()
+    transistor_db, transistor_offsets, _ = chain_gains(folder, flo)
     figures["transistor_gain_db"] = transistor_db
     figures["gain_error_db"] = measure.gain_error_db(figures["model_gain_db"], transistor_db)
     errors = []
