@@ -323,6 +323,19 @@ fault included.
    * - front, ss, 85 C, 868 MHz, phases from the LO path
      - 2.9 CPU-min
      - the front bench of e95e19b onwards, which instances the whole top level
+   * - model bench, tt, 868 MHz
+     - 4.1 min, 6.5 CPU-min
+     - 8a7d512, the chain transient beside the block runs and the model, beside a crossing run and
+       two other workers; every figure equal to the CI run of 1c8e891 (model_gain 22.4996 dB,
+       gain_error 0.5556 dB, offset_error 1.808 dB, oob_iip3 +10.35 dBm)
 
 The rx runs (21 a CI run with the mismatch samples) and the nf runs (six,
 each two chain transients and a .noise) are most of the cost.
+
+The clean-clone run of ae7caee kept 4.8 of the 8 cores busy on average,
+because the configurations ran one after another and the chain
+configuration ends on a few long runs (the nf runs, the model bench, and the
+cb_load fault's model bench alone). From 8a7d512 ``make test`` runs pytest
+and every configuration side by side, each printing its output when it
+ends, and the model bench runs its chain transient beside its block runs
+and the model rather than before them.
