@@ -326,7 +326,7 @@ fault included.
    * - model bench, tt, 868 MHz
      - 4.1 min, 6.5 CPU-min
      - 8a7d512, the chain transient beside the block runs and the model, beside a crossing run and
-       two other workers; every figure equal to the CI run of 1c8e891 (model_gain 22.4996 dB,
+       two other workers; every figure equal to the CI run of ae7caee (model_gain 22.4996 dB,
        gain_error 0.5556 dB, offset_error 1.808 dB, oob_iip3 +10.35 dBm)
 
 The rx runs (21 a CI run with the mismatch samples) and the nf runs (six,
