@@ -24,7 +24,7 @@ crossings-lo:
 	  out=$(CROSSINGS_OUT)/lo_clock_$${corner}_$$flo.txt; \
 	  signoff sim $(CROSSINGS_CONFIG) lo_clock -j 1 --samples 0 --corner $$corner --at flo=$$flo \
 	    --out $(CROSSINGS_OUT)/runs/lo_clock_$${corner}_$$flo > $$out 2>&1 || status=1; \
-	  grep -q "dead_time_bank_ps=" $$out && grep -q "failures=0," $$out || status=1; \
+	  grep -q "dead_time_bank_ps=" $$out && grep -q ": failures=0," $$out || status=1; \
 	  grep "flo=" $$out | head -1; \
 	done; done; \
 	exit $$status

@@ -42,11 +42,12 @@ the opposite process corners and the clock variants.
 Chain and lna
 -------------
 
-One run each, ``make crossings`` at d5951dd, after the lna was matched at
-ss and 85 C and with the lna simulated from its merged extraction (rx with
-``--samples 0`` at 868 MHz, front at 433 and 868 MHz). The row s11_slow_hot
-adds a run at 85 C to every corner, so ss_rc_low at 85 C is given as its
-own line. The other corners are at 85 C already or gave the same figures.
+One run each, ``make crossings`` at 1c8e891, with the lna, the mixer and
+the buffers simulated from their merged extractions and the LO path and
+bias as schematics (rx with ``--samples 0`` at 868 MHz, front at 433 and
+868 MHz). The rows s11_slow_hot add a run at 85 C to every corner, so
+ss_rc_low at 85 C is given as its own line. The other corners are at 85 C
+already and gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -55,114 +56,152 @@ own line. The other corners are at 85 C already or gave the same figures.
      - rx S11 (dB)
      - rx gain (dB)
      - rx rejection (dB)
+     - rx sideband (dB)
      - rx power (mW)
      - front S11 at 433 / 868 MHz (dB)
    * - ss_hot
-     - -8.82
-     - 25.3
-     - 17.1
-     - 18.6
-     - -10.46 / -8.87
+     - -9.17
+     - 22.34
+     - 17.17
+     - 38.0
+     - 14.86
+     - -10.73 / -9.22
    * - ff_hot_low
-     - -9.42
-     - 23.8
-     - 14.9
-     - 19.5
-     - -10.50 / -9.33
+     - -9.64
+     - 20.97
+     - 15.11
+     - 71.8
+     - 16.06
+     - -10.74 / -9.71
    * - ss_rc_low
-     - -9.11
-     - 25.2
-     - 14.7
-     - 19.0
-     - -9.89 / -9.11
+     - -9.41
+     - 21.99
+     - 15.05
+     - 71.8
+     - 14.26
+     - -10.09 / -9.49
    * - ss_rc_low at 85 C
-     - -9.24
-     - 23.3
-     - 14.5
-     - 19.0
-     - -9.33 at 868 MHz
+     - -9.56
+     - 20.35
+     - 14.73
+     - 67.9
+     - 14.91
+     - -9.63 at 868 MHz
    * - ff_rc_high
-     - -9.06
-     - 26.1
-     - 18.3
-     - 23.4
-     - -10.39 / -8.93
+     - -9.22
+     - 23.62
+     - 18.38
+     - 45.6
+     - 19.83
+     - -10.60 / -9.31
 
-Every row of the rx and front benches held at every crossing. The first
-runs of this note, on the lna before its match (a3fa553), missed S11 at
-ss and 85 C with -7.74 dB in the chain and -7.84 dB in the lna alone. The
-note on S11 at ss and 85 C gives the mend, which we keep as the row
-s11_slow_hot in both configurations. The thinnest S11 is now -8.82 dB at
-ss_hot in the chain. Power at ff with R and C high reaches 23.4 mW, close
-to the 24 mW that the specification sets at tt.
+Every row of the rx and front benches held at every crossing. The least
+gain is 20.35 dB at ss with R and C low at 85 C, and the least rejection
+14.73 dB there, both below the worst of the signoff corners (21.66 dB and
+15.36 dB at ff in the CI run of ae7caee) but inside the specification's
+18 and 12 dB. The sideband at ss_hot (38.0 dB) is the lowest of the runs,
+well above the 15 dB of the function rows. The first runs of this note,
+on the lna before its match (a3fa553), missed S11 at ss and 85 C with
+-7.74 dB in the chain and -7.84 dB in the lna alone. The note on S11 at ss
+and 85 C gives the mend, which we keep as the row s11_slow_hot in both
+configurations.
 
 LO path
 -------
 
 The lo bench at every crossing, and the lo_clock deck with clk_n 10 ps late
-or early and with 48 or 52 % clock duty, at 400 and 900 MHz, had no failing
-cycle. Least dead time at each switch's turn-on voltage and pulse widths at
-vdd/2, from ``make crossings`` at a3fa553 (the LO path is unchanged since;
-the run at d5951dd gave no failure, the same widths within 0.01 %, and dead
-times up to 1 ps shorter, so ff with clk_n skewed reads 17.4 ps at 400 MHz):
+or early and with 48 or 52 % clock duty, at 400 and 900 MHz, from
+``make crossings`` at 1c8e891 on the LO path's schematics with the drawn
+mixer as the drivers' load. Least dead time at each switch's turn-on
+voltage and pulse widths at vdd/2:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - f_LO (MHz)
+     - Failing cycles
      - Bank / mixer dead time (ps)
      - Widths (% of the period)
    * - ss_hot
      - 400, 900
-     - 53.5 / 60.7, 70.7 / 80.5
-     - 23.67 to 23.70, 20.33 to 20.37
+     - 0, 0
+     - 53.2 / 58.4, 71.7 / 83.8
+     - 23.66 to 23.97, 20.26 to 20.43
    * - ff_hot_low
      - 400, 900
-     - 30.7 / 33.2, 34.0 / 36.9
-     - 23.78 to 23.85, 21.88 to 22.08
+     - 0, 0
+     - 30.0 / 27.7, 33.7 / 32.6
+     - 23.83 to 24.06, 21.99 to 22.38
    * - ss_rc_low
      - 400, 900
-     - 53.9 / 55.6, 70.4 / 73.0
-     - 23.60 to 23.77, 20.43 to 20.74
+     - 0, 0
+     - 53.3 / 52.0, 70.3 / 74.2
+     - 23.59 to 24.04, 20.37 to 20.92
    * - ff_rc_high
      - 400, 900
-     - 26.4 / 30.1, 27.3 / 31.7
-     - 24.03 to 24.06, 22.57 to 22.70
+     - 0, 0
+     - 25.8 / 25.2, 27.2 / 27.9
+     - 24.05 to 24.25, 22.65 to 23.14
    * - sf
      - 400, 900
-     - 38.7 / 40.0, 43.9 / 46.3
-     - 23.62 to 23.72, 21.36 to 21.58
+     - 0, 0
+     - 38.1 / 36.4, 43.7 / 43.6
+     - 23.62 to 23.97, 21.34 to 21.97
    * - fs
      - 400, 900
-     - 36.3 / 40.3, 37.4 / 42.8
-     - 24.12 to 24.16, 22.71 to 22.82
+     - 0, 0
+     - 35.7 / 35.7, 37.1 / 40.4
+     - 24.13 to 24.35, 22.75 to 23.20
    * - tt, clk_n 10 ps late
      - 400, 900
-     - 36.6 / 39.2, 39.4 / 43.0
-     - 23.46 to 24.41, 21.08 to 23.37
+     - 0, 0
+     - 36.1 / 35.4, 39.2 / 40.2
+     - 23.47 to 24.61, 21.06 to 23.83
    * - tt, clk_n 10 ps early
      - 400, 900
-     - 36.5 / 39.2, 39.5 / 43.0
-     - 23.46 to 24.41, 21.08 to 23.37
+     - 0, 0
+     - 36.0 / 35.2, 39.2 / 40.0
+     - 23.47 to 24.62, 21.06 to 23.84
    * - tt, 48 % duty
      - 400, 900
-     - 37.7 / 40.5, 39.2 / 43.0
-     - 22.91 to 24.90, 21.00 to 23.50
+     - 104, 0
+     - 37.1 / 35.5, 38.7 / 39.8
+     - 22.91 to 25.11, 20.98 to 23.92
    * - tt, 52 % duty
      - 400, 900
-     - 37.7 / 40.5, 39.2 / 43.0
-     - 22.91 to 24.91, 21.00 to 23.51
+     - 104, 0
+     - 37.1 / 35.5, 38.7 / 39.6
+     - 22.91 to 25.11, 20.98 to 23.92
    * - ff, clk_n 10 ps late
      - 400, 900
-     - 18.0 / 19.9, 19.4 / 21.4
-     - 23.62 to 24.44, 21.67 to 23.61
+     - 0, 0
+     - 17.4 / 13.7, 18.8 / 16.3
+     - 23.67 to 24.62, 21.76 to 24.03
    * - ff, clk_n 10 ps early
      - 400, 900
-     - 18.0 / 19.9, 19.4 / 21.4
-     - 23.61 to 24.44, 21.67 to 23.61
+     - 0, 0
+     - 17.4 / 13.6, 18.8 / 16.2
+     - 23.67 to 24.63, 21.76 to 24.04
 
-The thinnest margins are the 900 MHz pulses at ss and 1.7 V (20.3 % against
-the 20 % floor), which the row lo_logic_slow_hot keeps checked, and the 52 %
-duty case at 400 MHz (24.91 % against the 25 % ceiling). The LO crossings
-note gives the design runs behind the LO path's sizes.
+The LO path misses at two crossings. With 48 or 52 % clock duty at
+400 MHz the widest mixer pulse is 25.11 % of the period against the 25 %
+ceiling, in every cycle (the run at d5951dd read 24.91 %). Since d5951dd
+the mixer was drawn and its drivers' last pull-up grew from 34 to 40 um
+(the note on the mixer drivers). The two changes were not run apart, so
+which of them widened the pulses is not known. The bank pulses stay inside
+the ceiling. The dead time at ff with clk_n skewed is 17.4 ps at the bank
+and 13.6 ps at the mixer, with no overlap, where the tt mismatch row asks
+18 ps of the bank. Both stand in the pending list. The LO path is being
+rebuilt as 50 % clocks to NOR gates at the switches, with a width ceiling
+of 24.5 % at ff and 400 MHz and a dead time judged at ff, and these cases
+are to be run again on it.
+
+The thinnest margin left is the 900 MHz pulse at ss and 1.7 V (20.26 %
+against the 20 % floor), which the row lo_logic_slow_hot keeps checked. The
+LO crossings note gives the design runs behind the LO path's sizes.
+
+Until 1c8e891 the crossings target read a lo_clock run as passing when any
+of its figures ended in ``failures=0,``, which ``bank_failures=0,`` does,
+so the duty runs above passed it. The target now matches the total
+``failures`` figure alone.
