@@ -213,7 +213,103 @@ def iip3():
                     "iip3_dbm": tone_dbm + (tone_dbm - im3_dbm) / 2})
 
 
-COMMANDS = {"sweep": sweep, "supply": supply, "compression": compression, "iip3": iip3}
+# INTERFACE
+
+def cumulative_charge(time, current):
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+
+def _inside(time, start, stop, *signals):
+    time = np.asarray(time, float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise measure.MeasurementError(f"the record holds too few points from {start:g} to {stop:g} s")
+    return [time[inside]] + [np.asarray(signal, float)[inside] for signal in signals]
+
+
+def _crossings(time, signal, level):
+    rises = measure.rising_edges(time, signal, level)
+    falls = measure.rising_edges(time, -signal, -level)
+    return np.sort(np.concatenate((rises, falls)))
+
+
+def edge_capacitance(time, voltage, current, level, start, stop, min_edges):
+    """Charge into a pin over its voltage step, averaged over its edges between start and stop.
+
+    Each edge is taken between the points halfway to the edges before and after
+    it, where the pin has settled, so the window's first and last crossings only
+    bound their neighbours. current flows into the pin.
+    """
+    time, voltage, current = _inside(time, start, stop, voltage, current)
+    charge = cumulative_charge(time, current)
+    crossings = _crossings(time, voltage, level)
+    settled = (crossings[:-1] + crossings[1:]) / 2
+    steps = np.diff(np.interp(settled, time, voltage))
+    charges = np.diff(np.interp(settled, time, charge))
+    if steps.size < min_edges:
+        raise measure.MeasurementError(f"{steps.size} settled edges, fewer than {min_edges}")
+    swing = voltage.max() - voltage.min()
+    if np.any(np.abs(steps) < swing / 2) or np.any(np.sign(steps[1:]) == np.sign(steps[:-1])):
+        raise measure.MeasurementError("the pin does not settle between its edges")
+    capacitance = charges / steps
+    if np.any(capacitance <= 0):
+        raise measure.MeasurementError("charge flows against the pin's voltage step")
+    return float(np.mean(capacitance))
+
+
+def input_threshold(time, input_, output, level, start, stop, rising):
+    """Input voltage where the output crosses level once while the input ramps between start and stop."""
+    time, input_, output = _inside(time, start, stop, input_, output)
+    # a kick of 1 % of the swing from the output's edge is allowed on the ramp
+    ramp = input_ if rising else -input_
+    if np.any(np.maximum.accumulate(ramp) - ramp > 0.01 * np.ptp(ramp)):
+        raise measure.MeasurementError(f"the input does not ramp {'up' if rising else 'down'} from {start:g} s")
+    crossings = _crossings(time, output, level)
+    if crossings.size != 1:
+        raise measure.MeasurementError(f"the output crosses {level:g} V {crossings.size} times on the ramp")
+    return float(np.interp(crossings[0], time, input_))
+
+
+def voltage_at_current(time, voltage, current, target, start, stop):
+    """Pin voltage at the one moment between start and stop when the pin current passes target."""
+    time, voltage, current = _inside(time, start, stop, voltage, current)
+    crossings = _crossings(time, current, target)
+    if crossings.size != 1:
+        raise measure.MeasurementError(f"the pin current passes {target:g} A {crossings.size} times")
+    return float(np.interp(crossings[0], time, voltage))
+
+
+def interface():
+    """Input capacitance of the clocks and en, the ibias pin's voltage at its current, en's threshold."""
+    folder, vdd = benches.environment()
+    (flo, ibias_pin, clock0, clock1, clock_stop, fall0, fall1, rise0, rise1, edges, gap,
+     tstop) = benches.stimulus(folder, "flo", "ibias_pin", "tclock0", "tclock1", "tclockstop", "tfall0", "tfall1",
+                               "trise0", "trise1", "tedges", "tgap", "tstop")
+    time, (clkp_v, clkp_i, clkn_v, clkn_i) = measure.read_wrdata(folder / "interface_clock.txt", 4)
+    btime, (ibias_v, ibias_i) = measure.read_wrdata(folder / "interface_ibias.txt", 2)
+    etime, (en_v, en_i, en_l) = measure.read_wrdata(folder / "interface_enable.txt", 3)
+    benches.complete(time, clock_stop)
+    benches.complete(btime, clock_stop)
+    benches.complete(etime, tstop)
+
+    # two clock edges a cycle at 2 f_LO, less the two that bound the window
+    clock_edges = int(4 * flo * (clock1 - clock0)) - 3
+    # each source's current runs from its positive node through the source, out of the pin
+    figures = {
+        "clk_p_cap_ff": 1e15 * edge_capacitance(time, clkp_v, -clkp_i, vdd / 2, clock0, clock1, clock_edges),
+        "clk_n_cap_ff": 1e15 * edge_capacitance(time, clkn_v, -clkn_i, vdd / 2, clock0, clock1, clock_edges),
+        "ibias_v": voltage_at_current(btime, ibias_v, ibias_i, ibias_pin, clock0, clock1),
+        "en_falling_v": input_threshold(etime, en_v, en_l, vdd / 2, fall0, fall1, rising=False),
+        "en_rising_v": input_threshold(etime, en_v, en_l, vdd / 2, rise0, rise1, rising=True),
+        "en_cap_ff": 1e15 * edge_capacitance(etime, en_v, -en_i, vdd / 2, edges - gap / 2, tstop, 4),
+        "en_ramp_mv_per_ns": vdd / (fall1 - fall0) * 1e-6,
+    }
+    figures["ibias_headroom_v"] = vdd - figures["ibias_v"]
+    benches.report(figures)
+
+
+COMMANDS = {"sweep": sweep, "supply": supply, "compression": compression, "iip3": iip3, "interface": interface}
 
 if __name__ == "__main__":
     try:
