@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup layout rx test pytest signoff pending readme mutants crossings datasheet plots results
+.PHONY: setup layout layout-plots rx test pytest signoff pending readme mutants crossings datasheet plots results
 
 setup: $(VENV)/.installed
 
@@ -74,8 +74,22 @@ layout-%:
 	cp build/layout/$*/$*.gds build/layout/$*.gds
 	python3 layout/extract.py build/layout/$*.gds spice/$*.spice build/layout/$*_merged.spice
 
+# Pictures of the drawn leaves for the docs (doc/NAME-layout.png). KLayout's own Python
+# renders each GDS without its texts, and the venv's Matplotlib names the blocks and pins.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_LABEL ?= make layout at $(shell git rev-parse --short HEAD)
+
+layout-plots: layout
+	@mkdir -p build/layout/plots
+	@for leaf in $(LEAVES); do \
+	  echo "layout/plot.py $$leaf"; \
+	  $(KLAYOUT_PYTHON) layout/plot.py render build/layout/$$leaf.gds build/layout/plots/$$leaf || exit 1; \
+	  $(PYTHON) layout/plot.py annotate build/layout/plots/$$leaf doc/$$leaf-layout.png "$(LAYOUT_LABEL)" || exit 1; \
+	done
+
 # DATASHEET
-# The curves' runs at tt, outside CI, then the plots from them and from the last signoff run.
+# The curves' runs at tt and the interface bench at every corner, outside CI, then the
+# plots and the tables of doc/tables/ from them and from the last signoff run.
 DATASHEET_OUT := build/datasheet
 DATASHEET_LABEL ?= make datasheet at $(shell git rev-parse --short HEAD)
 SIGNOFF_LABEL ?= signoff run at $(shell git rev-parse --short HEAD)
@@ -90,6 +104,8 @@ datasheet: layout
 	signoff sim datasheet/texwur.toml supply --corner tt --samples 0 --at flo=868e6 --out $(DATASHEET_OUT)/supply_868e6
 	signoff sim datasheet/texwur.toml compression --corner tt --samples 0 -j 3 \
 	  --at flo=868e6 --at level=3.56e-3,11.2e-3,20e-3,28.2e-3,39.9e-3,56.4e-3,70.9e-3,100e-3,141e-3 --out $(DATASHEET_OUT)/compression_868e6
+	signoff sim datasheet/texwur.toml interface --corner tt,ss,ff --samples 0 -j 2 --at flo=868e6 \
+	  --out $(DATASHEET_OUT)/interface_868e6
 
 plots:
 	$(PYTHON) -m texwur.plots $(DATASHEET_OUT) build/signoff/texwur doc "$(DATASHEET_LABEL)" "$(SIGNOFF_LABEL)"
