@@ -30,6 +30,11 @@ def clock_record(capacitance=6e-15, stop=40e-9, step=1e-12):
 
 # EDGE CAPACITANCE
 
+def test_cumulative_charge_is_trapezoidal_on_an_uneven_grid():
+    time = np.array([0.0, 1.0, 3.0])
+    assert list(datasheet.cumulative_charge(time, time)) == [0.0, 0.5, 4.5]
+
+
 def test_edge_capacitance_reads_the_charge_over_the_swing():
     time, voltage, current = clock_record(6e-15)
     assert datasheet.edge_capacitance(time, voltage, current, VDD / 2, 5e-9, 35e-9, EDGES) == pytest.approx(6e-15, rel=1e-3)
@@ -66,6 +71,11 @@ def test_edge_capacitance_fails_on_a_pin_that_never_settles():
         datasheet.edge_capacitance(time, np.where(glitch, 0.8 * VDD, voltage), current, VDD / 2, 5e-9, 35e-9, EDGES)
     with pytest.raises(MeasurementError):
         datasheet.edge_capacitance(time, 0.2 * voltage, current, VDD / 2, 5e-9, 35e-9, EDGES)
+    # a pin that wanders about its threshold for a while, charged consistently all along
+    wander = (time > 18e-9) & (time < 22e-9)
+    voltage = np.where(wander, VDD / 2 + 0.05 * np.sin(2 * math.pi * 3e9 * time), voltage)
+    with pytest.raises(MeasurementError):
+        datasheet.edge_capacitance(time, voltage, 6e-15 * np.gradient(voltage, time), VDD / 2, 5e-9, 35e-9, EDGES)
     with pytest.raises(MeasurementError):
         datasheet.edge_capacitance(time, voltage, current, VDD / 2, 50e-9, 60e-9, EDGES)
 
@@ -182,7 +192,8 @@ def test_interface_post_reports_each_pin(tmp_path, monkeypatch, capsys):
 
 
 def test_interface_post_fails_on_a_short_or_missing_record(tmp_path, monkeypatch, capsys):
-    interface_record(tmp_path, stop=TIMES["tedges"])
+    # the record ends after the last en edge, but before the deck's stop
+    interface_record(tmp_path, stop=TIMES["tstop"] - 20e-9)
     with pytest.raises(MeasurementError):
         run_post(datasheet.interface, tmp_path, monkeypatch, capsys, vdd=VDD)
     interface_record(tmp_path)
