@@ -231,7 +231,7 @@ def interface_rows(interface, model_params, rx, label, signoff_label):
     headroom_corner, headroom = least({c: value(interface[c], "ibias_headroom_v") for c in CORNERS})
     falling_corner, falling = least({c: value(interface[c], "en_falling_v") for c in CORNERS})
     rising_corner, rising = largest({c: value(interface[c], "en_rising_v") for c in CORNERS})
-    ramp = max(value(interface[c], "en_ramp_mv_per_ns") for c in CORNERS)
+    ramps = [value(interface[c], "en_ramp_mv_per_ns") for c in CORNERS]
     thresholds = ", ".join(f"{value(interface[c], 'en_falling_v'):.3f} and {value(interface[c], 'en_rising_v'):.3f} V "
                            f"({c})" for c in CORNERS)
     common = {c: value(pick(rx, c, flo=868e6), "common_mode_v") for c in CORNERS}
@@ -249,7 +249,8 @@ def interface_rows(interface, model_params, rx, label, signoff_label):
         ["ibias", "pin voltage while the pin sinks 20 uA", by_corner(interface, "ibias_v", "V", 3), run],
         ["ibias", "headroom left to the reference source (vdd less the pin voltage)",
          f"{by_corner(interface, 'ibias_headroom_v', 'V', 3)}, least {headroom:.3f} V at {headroom_corner}", run],
-        ["en", f"switching threshold with en falling and rising at {ramp:.2f} mV/ns", thresholds, run],
+        ["en", f"switching threshold with en falling and rising at {min(ramps):.3f} to {max(ramps):.3f} mV/ns",
+         thresholds, run],
         ["en", "input levels at every corner",
          f"low below {falling:.3f} V ({falling_corner}), high above {rising:.3f} V ({rising_corner})", run],
         ["en", "input capacitance (charge over swing)", by_corner(interface, "en_cap_ff", "fF", 2), run],
@@ -326,7 +327,8 @@ def baseband_rows(rx, signoff_label):
                if sample is not None and corner == "tt" and conditions == {"flo": 868e6}]
     if len(samples) < 2:
         raise measure.MeasurementError(f"{len(samples)} mismatch samples of rx at tt, 868 MHz, at least two needed")
-    plain = [(corner, conditions, figures) for corner, conditions, sample, figures in rx if sample is None]
+    plain = sorted(((corner, conditions, figures) for corner, conditions, sample, figures in rx if sample is None),
+                   key=lambda run: (CORNERS.index(run[0]) if run[0] in CORNERS else len(CORNERS), sorted(run[1].items())))
 
     def spread(name):
         values = [value(figures, name) for figures in samples]
@@ -410,6 +412,23 @@ def interface_runs(base):
     return found
 
 
+def write_tables(runs, signoff_dir, out, label, signoff_label, sweeps, params, models, transistor_p1db):
+    """The datasheet's run tables in OUT/tables/, from what main has read and the rx, supply and interface runs."""
+    rx = bench_runs(signoff_dir, "rx")
+    rx_tt = pick(rx, "tt", flo=868e6)
+    supply = read_figures(one("spec/supply/tt_*/command.log", runs / "supply_868e6"))
+    interface = interface_runs(runs / "interface_868e6")
+    tables = out / "tables"
+    tables.mkdir(exist_ok=True)
+    write_table(tables / "interface.csv", *interface_rows(interface, params[868e6], rx, label, signoff_label))
+    write_table(tables / "power-by-block.csv", *power_rows(sweeps, label))
+    write_table(tables / "baseband-dc.csv", *baseband_rows(rx, signoff_label))
+    write_table(tables / "gain-offset.csv", *offset_rows(sweeps[868e6], label, 868e6))
+    write_table(tables / "compression.csv", *compression_rows(transistor_p1db, rx_tt, models, label, signoff_label))
+    write_table(tables / "supply.csv", *supply_rows(rx_tt, supply, label, signoff_label))
+    write_table(tables / "model-parameters.csv", *model_rows(params[868e6], label))
+
+
 def main(argv):
     """Every datasheet plot and table, from the make datasheet runs in RUNS and a signoff run in SIGNOFF."""
     if len(argv) != 6:
@@ -446,28 +465,17 @@ def main(argv):
     transistor_p1db = p1db(levels, gains)
     compression(out / "compression.png", levels, gains, transistor_p1db, model_p1db, f"{label}: tt, 868 MHz")
 
+    # the nf bench has no mismatch row, so runs of mismatch samples are not its terms
     terms = {}
     for log in sorted(signoff_dir.glob("spec/nf/*/command.log")):
-        corner, _, flo = log.parent.name.partition("_flo_")
-        terms[f"{corner} {float(flo) / 1e6:g}"] = read_figures(log)
+        corner, conditions, sample = run_conditions(log.parent.name)
+        if sample is None:
+            terms[f"{corner} {conditions['flo'] / 1e6:g}"] = read_figures(log)
     if len(terms) < 6:
         raise measure.MeasurementError(f"{signoff_dir}: {len(terms)} nf runs, expected six")
     noise_terms(out / "noise-terms.png", terms, f"{signoff_label}: estimate, extracted lna")
 
-    # TABLES
-    rx = bench_runs(signoff_dir, "rx")
-    rx_tt = pick(rx, "tt", flo=868e6)
-    supply = read_figures(one("spec/supply/tt_*/command.log", runs / "supply_868e6"))
-    interface = interface_runs(runs / "interface_868e6")
-    tables = out / "tables"
-    tables.mkdir(exist_ok=True)
-    write_table(tables / "interface.csv", *interface_rows(interface, params[868e6], rx, label, signoff_label))
-    write_table(tables / "power-by-block.csv", *power_rows(sweeps, label))
-    write_table(tables / "baseband-dc.csv", *baseband_rows(rx, signoff_label))
-    write_table(tables / "gain-offset.csv", *offset_rows(sweeps[868e6], label, 868e6))
-    write_table(tables / "compression.csv", *compression_rows(transistor_p1db, rx_tt, models, label, signoff_label))
-    write_table(tables / "supply.csv", *supply_rows(rx_tt, supply, label, signoff_label))
-    write_table(tables / "model-parameters.csv", *model_rows(params[868e6], label))
+    write_tables(runs, signoff_dir, out, label, signoff_label, sweeps, params, models, transistor_p1db)
 
 
 if __name__ == "__main__":
