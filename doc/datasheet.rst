@@ -59,48 +59,34 @@ Ports
 Interface
 ---------
 
-Figures at tt, 1.8 V, 27 C unless stated. Items without a figure are not
-measured yet.
+The table is written by ``make plots`` (``python3 -m texwur.plots``) into
+``doc/tables/interface.csv``, and each row names the run that gave it. The
+interface bench (``datasheet/interface.sp``) instances the top level at tt,
+ss and ff with an 868 MHz LO. Its first transient runs the clocks and reads
+the charge that each clock source delivers on every edge, and the ibias pin's
+voltage while its reference is ramped through 20 uA at the pin. The second
+parks the clocks, takes ``en`` from vdd to 0 V and back over 20 us each way,
+reads ``en`` where the enable buffer's output ``en_l`` crosses vdd/2, and then
+reads the charge of six 1 ns edges of ``en``.
 
-.. list-table::
+.. csv-table::
+   :file: tables/interface.csv
    :header-rows: 1
 
-   * - Pin
-     - Figure
-     - Value
-     - Run
-   * - bb_ip, bb_in, bb_qp, bb_qn
-     - output impedance, each to AC ground
-     - 3.80 kohm (R_B) || 11.0 pF, in series with 105 ohm, beside the 1 pF load
-     - model bench's block fit, 868 MHz, at aef13d1
-   * - bb_ip, bb_in, bb_qp, bb_qn
-     - common mode
-     - 1.21 V (tt), 1.08 V (ss) to 1.35 V (ff)
-     - rx in the CI run of ddeb77e
-   * - clk_p, clk_n
-     - clock power drawn from the two sources
-     - 5.5 uW at 433 MHz, 11.2 uW at 868 MHz
-     - rx at tt at b5896d6 (make rx)
-   * - clk_p, clk_n
-     - input capacitance
-     -
-     -
-   * - ibias
-     - voltage at the pin while 20 uA is sunk
-     - 1.06 V
-     - rx at tt at b5896d6 (make rx)
-   * - ibias
-     - compliance (least voltage with the mirror in saturation)
-     -
-     -
-   * - en
-     - switching threshold and input capacitance
-     -
-     -
-   * - macro
-     - size and pin positions
-     -
-     - comes with the assembled macro
+- The ibias figure is the voltage at which the macro takes its 20 uA. The
+  reference source must deliver 20 uA into the pin at that voltage, so a
+  source that pushes current from vdd must stay in regulation with no more
+  than the headroom in the next row across it. That is least at ss (1.7 V,
+  -40 C). The pin is a diode-connected thick-oxide NMOS, so the voltage
+  rises with the current.
+- The two ``en`` thresholds differ because the first inverter of the enable
+  buffer is weak near its switching point, so its output lags a ramp. The
+  buffer has no hysteresis, and a faster ramp widens the gap. A CMOS driver
+  that goes from rail to rail is well clear of both levels.
+- Input capacitance is the charge drawn over the voltage step of each edge,
+  averaged over the edges, so it contains the gates' Miller charge.
+- The macro's size and pin positions are not measured until the macro is
+  assembled.
 
 Operating conditions
 --------------------
@@ -165,58 +151,35 @@ the upper sideband alone.
 Further figures
 ---------------
 
-These figures carry no limit of the specification. Each names the run that
-made it. "make datasheet at d5951dd" is ``make datasheet`` on that commit,
-whose circuits and benches are those of the CI run below, and its model runs
-were made at ddeb77e, the commit of that CI run.
+These figures carry no limit of the specification. Each table below is
+written by ``make plots`` into ``doc/tables/`` from the runs of ``make
+datasheet`` and of the last signoff run, and its last row or its Run column
+names those runs with the label that ``make plots`` was given. The
+datasheet runs were made at tt at 3ae046e, and the rx and nf runs by
+``signoff sim signoff/texwur.toml rx nf --samples 8`` on the same commit, in
+place of a whole signoff run. The circuits and benches of 3ae046e are those
+of the CI run of ae7caee that the results table names.
 
 Power by block
 ~~~~~~~~~~~~~~
 
-From the sweep bench, which feeds each block's supply through its own
-zero-volt probe (tt, 1.8 V, make datasheet at d5951dd):
+The sweep bench feeds each block's supply through its own zero-volt probe.
+The mixer draws no supply current, and the clock sources and ibias are left
+out.
 
-.. list-table::
+.. csv-table::
+   :file: tables/power-by-block.csv
    :header-rows: 1
-
-   * - Block
-     - 433 MHz (mW)
-     - 868 MHz (mW)
-   * - lna (bank, M1, M2, loads, replicas)
-     - 11.87
-     - 11.87
-   * - four buffers
-     - 1.07
-     - 1.07
-   * - LO path (lodiv, phgen, lodrv)
-     - 4.08
-     - 8.04
-   * - bias
-     - 0.16
-     - 0.16
-   * - total
-     - 17.18
-     - 21.14
-
-The mixer draws no supply current. The clock sources and ibias are left out.
 
 Baseband DC and common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rx bench prints the mean of each differential output and the common
-mode of the four outputs over its window (CI run of ddeb77e):
+mode of the four outputs over its window.
 
-.. list-table::
+.. csv-table::
+   :file: tables/baseband-dc.csv
    :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Differential DC offset, I and Q, eight mismatch samples (tt, 868 MHz)
-     - I from -23.0 to +7.6 mV (sigma 12.3 mV), Q from -23.7 to +19.6 mV (sigma 13.3 mV)
-   * - Differential DC offset without mismatch
-     - within 3.4 mV at every corner (-3.3 mV on I at ss, 868 MHz)
-   * - Output common mode
-     - 1.08 V (ss) to 1.35 V (ff), 1.21 V at tt, 1.02 V at ss and 85 C
 
 Each output sits about 0.6 V below vdd, set by its R_B and its buffer's
 bias current, so a 1 % mismatch of either moves the differential output by
@@ -228,107 +191,36 @@ Gain, match and rejection against offset
 
 The sweep bench drives the chain with twelve tones of 1 mV at once, at
 offsets from f_LO chosen so that no two are mirror images, and reads each
-one's gain on I + jQ and S11 at its own frequency (tt, 868 MHz, make
-datasheet at d5951dd):
+one's gain on I + jQ and S11 at its own frequency. The third column is the
+rejection of each tone against the tone at +2 MHz.
 
-.. list-table::
+.. csv-table::
+   :file: tables/gain-offset.csv
    :header-rows: 1
 
-   * - Offset (MHz)
-     - Gain (dB)
-     - Below +2 MHz (dB)
-     - S11 (dB)
-   * - +2
-     - 25.83
-     - 0
-     - -9.27
-   * - -3
-     - 24.87
-     - 0.96
-     - -14.80
-   * - +5
-     - 21.88
-     - 3.95
-     - -7.28
-   * - -7
-     - 19.62
-     - 6.21
-     - -12.98
-   * - +10
-     - 16.01
-     - 9.83
-     - -5.98
-   * - -13
-     - 13.58
-     - 12.25
-     - -9.65
-   * - +20
-     - 8.79
-     - 17.04
-     - -5.53
-   * - -25
-     - 6.81
-     - 19.02
-     - -7.66
-   * - +40
-     - 1.66
-     - 24.17
-     - -5.59
-   * - -50
-     - 0.12
-     - 25.71
-     - -6.80
-   * - +80
-     - -5.38
-     - 31.21
-     - -5.71
-   * - -100
-     - -6.70
-     - 32.53
-     - -6.44
-
-The match is best a few MHz below f_LO. X carries about 1.4 pF, and the
-bank's reactance cancels that capacitance below f_LO and adds to it above,
-so S11 at f_LO + 2 MHz (the specification's point) is on the worse side.
-Out of band the bank shunts X with its switch resistance and reflects most
-of the power, which is the filter at work.
+The match is best a few MHz below f_LO. X carries about 1.4 pF (c_x in the
+model's parameters), and the bank's reactance cancels that capacitance
+below f_LO and adds to it above, so S11 at f_LO + 2 MHz (the
+specification's point) is on the worse side. Out of band the bank shunts X
+with its switch resistance and reflects most of the power, which is the
+filter at work.
 
 Compression and intermodulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
+.. csv-table::
+   :file: tables/compression.csv
    :header-rows: 1
 
-   * - Figure
-     - Transistors
-     - Model
-   * - In-band P1dB, tone at f_LO + 2 MHz, 868 MHz
-     - -19.5 dBm
-     - -19.9 dBm
-   * - Gain at f_LO + 20 MHz, 868 MHz
-     - 8.78 dB
-     - 6.81 dB
-   * - Gain at f_LO - 20 MHz, 868 MHz
-     - 9.11 dB
-     - 8.23 dB
-   * - Out-of-band IIP3, tones at f_LO + 52 and + 102 MHz, 868 MHz
-     - not simulated
-     - +15.3 dBm
-   * - Out-of-band IIP3, 433 MHz
-     - not simulated
-     - +13.9 dBm
-
-The transistors' compression point comes from nine runs of the compression
-bench at tt (make datasheet at d5951dd), and their gains at +/- 20 MHz from
-the rx bench at tt in the CI run of ddeb77e. The chain compresses where each
-buffer's signal current approaches its 153 uA bias, at about 0.65 V of
-swing on each output. The model's figures come from the model bench at tt
-(make datasheet, model at ddeb77e). Its out-of-band IIP3 is taken with the
-tones 2 MHz above the specification's f_LO + 50 and + 100 MHz, so that the
-third-order product falls at a 2 MHz IF rather than at DC. The blockers'
-own baseband current clips the model's buffers from about -20 dBm per tone,
-where the model's IM3 grows faster than 3 dB per dB, which bounds the
-blocker level that the receiver takes whatever the IIP3.
+The transistors' in-band gains are those of the model bench's own chain
+run, their compression point comes from nine runs of the compression bench,
+and their gains at +/- 20 MHz from the rx bench. The chain compresses where
+each buffer's signal current approaches its bias current (about 150 uA), at
+about 0.6 V of swing on each output. The model's out-of-band IIP3 is taken
+with the tones 2 MHz above the specification's f_LO + 50 and + 100 MHz, so
+that the third-order product falls at a 2 MHz IF rather than at DC. The
+transistors' IIP3 was not simulated, because the iip3 bench is not part of
+``make datasheet``.
 
 Supply network
 ~~~~~~~~~~~~~~
@@ -337,35 +229,12 @@ Every other bench feeds the macro from an ideal supply. The supply bench
 repeats the rx bench with vdd fed through 0.5 ohm and 2 nH (a bond wire with
 its pad and package trace) and no decoupling beyond the macro's own, which
 is its devices' and wires' capacitance to vss and the 20 pF MIM on the LO
-domain behind the header (tt, 868 MHz, make datasheet at d5951dd):
+domain behind the header. The ideal-supply column is the rx bench at the
+same corner.
 
-.. list-table::
+.. csv-table::
+   :file: tables/supply.csv
    :header-rows: 1
-
-   * - Figure
-     - Ideal supply
-     - 0.5 ohm and 2 nH
-   * - Gain (dB)
-     - 25.85
-     - 25.98
-   * - S11 (dB)
-     - -9.27
-     - -9.24
-   * - Rejection (dB)
-     - 16.73
-     - 16.72
-   * - Power (mW)
-     - 21.14
-     - 21.08
-   * - Mean droop inside the macro (mV)
-     -
-     - 5.9
-   * - Ripple inside the macro, peak to peak (mV)
-     -
-     - 10.5
-
-The ideal-supply figures are the rx bench's at the same corner in the CI run
-of ddeb77e.
 
 Real-number model
 -----------------
@@ -377,39 +246,21 @@ corner: an ac deck of the lna (three excitations give its admittance at X,
 lna_p and lna_n, and a fourth with one bank phase held on gives R_bank and
 C_BB), a two-tone transient of the lna at f_LO + 52 and + 102 MHz for the
 branches' second- and third-order terms, and an ac and dc deck of the mixer
-with its buffers. At tt, 868 MHz (make datasheet, model at ddeb77e):
+with its buffers.
 
-.. list-table::
+.. csv-table::
+   :file: tables/model-parameters.csv
    :header-rows: 1
 
-   * - Parameter
-     - Value
-   * - C_in, c_x
-     - 42.7 pF, 1.39 pF
-   * - r_lna (input resistance at X)
-     - 42.3 ohm
-   * - R_bank, C_BB
-     - 19.1 ohm, 84.5 pF
-   * - CG branch: g_m, r_out, c_out, g3
-     - 20.4 mS, 399 ohm, 0.18 pF, -0.74 A/V^3
-   * - CS branch: g_m, r_out, c_out, g3
-     - -63.5 mS, 88.7 ohm, 0.38 pF, -1.41 A/V^3
-   * - Mixer: C_couple, c_sw, R_mixer, C_mx
-     - 10.1 pF, 0.24 pF, 15.3 ohm, 21.0 pF
-   * - Buffer: r_in, k, bias current
-     - 320 ohm, 0.906, 153 uA
-   * - R_B, C_B
-     - 3879 ohm, 10.5 pF
+The CS branch's g3 has the sign of its g_m, so that branch expands slightly
+at these levels while the CG branch compresses.
 
-C_mx reads twice its drawn 10 pF at the IF, because the buffer's input
-carries its load's pole. The CS branch's g3 has the sign of its g_m, so
-that branch expands slightly at these levels while the CG branch compresses.
-
-The model agrees with the transistors within 0.5 dB in band: 25.38 against
-25.85 dB at 868 MHz and 26.03 against 26.48 dB at 433 MHz. It holds that
-agreement to about 10 MHz from f_LO. Beyond 20 MHz it falls off faster than
-the transistors, by 5 to 8 dB at 50 to 100 MHz (see the plot below), because
-C_mx is taken at the IF.
+The model's in-band gain is within 0.6 dB of the transistors' at both
+frequencies (the compression table). Out of band it reads low. In the
+model bench at tt, 868 MHz at 3ae046e it gave 4.67 dB against 5.72 dB at
+f_LO + 20 MHz, -5.90 against -4.14 dB at + 52 MHz and -12.85 against
+-11.04 dB at + 102 MHz, which misses the project's 1 dB offset agreement
+row (model_offset_agreement in the results table).
 
 Curves
 ------
@@ -442,10 +293,23 @@ runs that its title names.
    Terms of the noise factor at each corner: the LNA with the bank's loss
    and the mixer's folding, and the mixer and buffers.
 
+The layout pictures are drawn by ``make layout-plots`` (``layout/plot.py``)
+from the GDS of ``make layout``, with each block outlined and named.
+
 .. figure:: lna-layout.png
 
    The drawn lna: the bank as a cross of four arms around X, each a switch
    and its C_BB, and the LNA core to its west.
+
+.. figure:: mixer-layout.png
+
+   The drawn mixer: the two switch quads between the coupling capacitors
+   and the four C_mx arrays.
+
+.. figure:: cbuf-layout.png
+
+   One drawn current buffer, instanced four times: C_B beside its devices
+   and poly resistors.
 
 Logic
 -----
@@ -457,12 +321,12 @@ OpenROAD flow and an Icarus reset test have nothing to judge.
 Verification
 ------------
 
-CI (``.ci/run``) runs the tests, draws the lna and runs ``signoff run`` on
-the chain and on the lna alone: every row at tt, ss and ff, the mismatch
+CI (``.ci/run``) runs the tests, draws the leaves and runs ``signoff run``
+on every configuration, among them the chain and the lna alone: every row at tt, ss and ff, the mismatch
 samples, DRC and LVS of the lna, and the four planted faults. The CI run
 of ddeb77e on a clean clone ended SIGNOFF PASS for both in 23.6 minutes.
 The crossings, the curves above and the supply case are runs outside CI,
 named where they are used. We did not simulate the out-of-band IIP3 on
 transistors, mismatch beyond the eight samples at tt, or the chain with the
-mixer and buffers drawn, which stay schematics with estimated bottom plates
-and wire loads.
+LO path and bias extracted, which it simulates as schematics with estimated
+wire loads.

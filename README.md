@@ -98,7 +98,7 @@ make setup rx
 make setup test
 ```
 
-CI runs `.ci/run`, which installs what the project uses and calls `make test`. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in `build/crossings/` and in the crossings note), `make datasheet` runs the datasheet's curves at tt and `make plots` draws them, `make mutants` checks that the tests catch breaks of the measurement code, and `make results readme` regenerates the results table after a `signoff run`.
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in `build/crossings/` and in the crossings note), `make datasheet` runs the datasheet's curves at tt and its interface bench at every corner, `make plots` draws the curves and writes the datasheet's tables (`doc/tables/`), `make layout-plots` draws the layout pictures, `make mutants` checks that the tests catch breaks of the measurement code, and `make results readme` regenerates the results table after a `signoff run`.
 
 ## Benches
 
