@@ -75,10 +75,10 @@ reads the charge of six 1 ns edges of ``en``.
 
 - The ibias figure is the voltage at which the macro takes its 20 uA. The
   reference source must deliver 20 uA into the pin at that voltage, so a
-  source that pushes current from vdd must stay in regulation with no more
-  than the headroom in the next row across it. That is least at ss (1.7 V,
-  -40 C). The pin is a diode-connected thick-oxide NMOS, so the voltage
-  rises with the current.
+  source that pushes current from vdd must stay in regulation with only
+  the headroom of the next row across it, whose least value over the
+  corners is the compliance that the source needs. The pin is a
+  diode-connected thick-oxide NMOS, so the voltage rises with the current.
 - The two ``en`` thresholds differ because the first inverter of the enable
   buffer is weak near its switching point, so its output lags a ramp. The
   buffer has no hysteresis, and a faster ramp widens the gap. A CMOS driver
