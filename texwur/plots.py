@@ -98,7 +98,7 @@ def wake_transient(path, record, enable_time, wake_ns, run):
     axes.axvline(1000, color="k", linestyle="--", linewidth=0.8, label="1 us limit")
     axes.set_xlim(-100, after[-1])
     axes.set_xlabel("time after en rises (ns)")
-    axes.set_ylabel("mV")
+    axes.set_ylabel("|I + jQ| (mV)")
     finish(figure, axes, path, run)
 
 
@@ -112,6 +112,7 @@ def noise_terms(path, terms, run):
     axes.bar(labels, post, bottom=lna, label="mixer and buffers")
     for k, label in enumerate(labels):
         axes.text(k, lna[k] + post[k], f"{terms[label]['nf_db']:.1f} dB", ha="center", va="bottom", fontsize=7)
+    axes.axhline(10 ** 0.9, color="k", linestyle="--", linewidth=0.8, label="9 dB limit")
     axes.set_ylabel("noise factor")
     axes.set_title(run, fontsize=8)
     axes.tick_params(axis="x", labelsize=7)
