@@ -4,33 +4,40 @@
 * hvt PMOS at L = 0.5 keep every inverter inside the sleep budget
 xpen1 en_b en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnen1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpen2 en_h en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpen2 en_h en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xnen2 en_h en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * en_l carries the header gate (about 5 pF), the LNA load gates and the clamps
-xpen3 en_l en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=45.16 ps=56.45
-xnen3 en_l en_h vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpen3 en_l en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xnen3 en_l en_h vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * REFERENCE MIRROR
 * thick-oxide NMOS, so the path through the PMOS pull-up below stays off in sleep
-xnref ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnmir pref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* two fingers each, side by side on one diffusion between two dummies
+xnref ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnmir pref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xndum0 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xndum1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=0.725 pd=10.58 ps=5.29
 * ibias floats in sleep once the bench lets go of it
 xnoff ibias en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS OUTPUT MIRRORS
 * 20 uA unit at L = 1 for matching, hvt for leakage
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Every unit is two 4 um fingers around its drain, interdigitated in one row
+* on shared sources, with a dummy finger at each end.
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpoff pref en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcg ib_cg pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcg ib_cg pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * five units, 100 uA into M2's four-finger replica and its divider
-xpcs0 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcs1 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcs2 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcs3 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcs4 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcs0 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs1 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs2 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs3 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs4 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 40 uA into the buffer replica
-xpcb0 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcb1 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcb0 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcb1 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdum0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xpdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * supply filter on the mirror gate
 xcref pref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -38,7 +45,7 @@ xcref pref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * One gate voltage serves all four buffers, so the replica's noise is common
 * to each differential pair and cancels at the baseband output.
 * replica of the buffer at the same current density, 40 uA against 170 uA
-xncbr rep_cb rep_cb rep_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=3.48 as=4.64 pd=25.16 ps=33.55
+xncbr rep_cb rep_cb rep_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 11.7 kohm, 4.25 times the buffer's input resistor
 xrcbr0 rep_src rep_mid vss sky130_fd_pr__res_high_po w=1.41 l=22.95
 xrcbr1 rep_mid vss vss sky130_fd_pr__res_high_po w=1.41 l=22.95
@@ -49,8 +56,22 @@ xncboff vb_cb en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * LO DOMAIN SLEEP SWITCH
 * 1200 um keeps vdd_lo above 1.65 V at ss while the drivers switch
-xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1200 l=0.5 nf=48 ad=174 as=181.2 pd=1214 ps=1264
+* eight rows of 30 fingers of 5 um
+xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1200 l=0.5 nf=240 ad=174 as=185.6 pd=1269.6 ps=1354.24
 * 20 pF decoupling on the LO domain
-xcdec vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Twelve 28.75 um units give 20.05 pF in the kit's model, where the single
+* 100 um plate that they replace gave 20.06 pF.
+xcdec0 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec1 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec2 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec3 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec4 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec5 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec6 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec7 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec8 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec9 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec10 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xcdec11 vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
 
 .ends
