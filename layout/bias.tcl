@@ -1,13 +1,15 @@
 # SIZES
 # Each of these is one line here and one in spice/bias.spice.
-set mirror_finger 4.0       ;# two fingers to every 8 um mirror unit
-set mirror_length 1.0
+set mirror_finger 12.0      ;# two fingers to every 24 um mirror unit
+set mirror_length 3.0
 set mirror_order {cs cb cs cg ref cs cs cb cs}
-set reference_finger 5.0    ;# two fingers to each 10 um reference device
-set reference_length 2.0
+set reference_finger 10.0   ;# four fingers to each 40 um reference device
+set reference_length 4.0
+set reference_order {ref mir mir ref}
+set reference_resistor 20.0 ;# each of the two units on xnref's drain
 set header_finger 5.0
-set header_fingers 30
-set header_rows 8
+set header_fingers 60
+set header_rows 4
 set decap_side 28.75
 set decap_columns 3
 set decap_rows 4
@@ -18,13 +20,13 @@ set filter_length 21.6
 
 # FLOORPLAN
 # Every terminal goes by metal 2 to a vertical metal 3 bus of its net in one channel. The MIM
-# capacitors lie west of the channel, the devices east of it: the thick-oxide reference pair at
-# the bottom, the thin NMOS and the resistors in one substrate ring, and every PMOS above in one
-# n-well, with the header's rows at the top beside the vdd_lo port.
-set bus_order {vss vdd_lo vdd pref vb_cb en_l en_h en_b en ibias ib_cg ib_cs rep_cb rep_src}
+# capacitors lie west of the channel and the devices east of it, the NMOS and the resistors in
+# one substrate ring with the reference pair at the bottom, and every PMOS above in one n-well,
+# with the header's rows at the top beside the vdd_lo port.
+set bus_order {vss vdd_lo vdd pref vb_cb en_l en_h en_b en ibias ibias_d ib_cg ib_cs rep_cb rep_src}
 set bus_width {vss 2.0 vdd_lo 3.0 vdd 3.0}
 set device_left 44.5
-set port_top 184.0
+set port_top 180.0
 
 
 # HELPERS
@@ -59,14 +61,15 @@ proc column_up {row i net track} {
     tap $net $cx $track
 }
 
-# a row's lower column halves on one metal 2 strap, taken west to a bus
+# A row's lower column halves on one metal 2 strap, taken west to a bus. The strap stops 0.3 um
+# inside the diffusion, because a strap over 3 um wide needs 0.28 um to the lower gate tap.
 proc columns_down {row columns net} {
     set y $::row($row,y)
-    set outer [expr {$::row($row,w) / 2.0 - 0.15}]
+    set outer [expr {$::row($row,w) / 2.0 - 0.3}]
     set x1 [column_x $row [lindex $columns 0]]
     set x2 [column_x $row [lindex $columns end]]
     foreach i $columns {
-        column_via $row $i -1
+        column_via $row $i -1 0.3
     }
     rect m2 [expr {$x1 - 0.3}] [expr {$y - $outer - 0.05}] [expr {$x2 + 0.3}] [expr {$y - 0.15}]
     tap $net [expr {$x1 - 0.1}] [expr {$y - ($outer + 0.2) / 2.0}]
@@ -82,77 +85,87 @@ proc gates_west {row net} {
 
 edit bias
 
+# NMOS
+ring p 42.5 1.0 92.0 82.0
+tap vss 42.8 1.3 m1
+tap vss 42.8 81.7 m1
+
 # REFERENCE PAIR
-# Thick-oxide fingers in the generator's own guard ring: a dummy, xnref's two fingers around
-# its drain, xnmir's two, and a dummy. The ring is li only, so it is contacted on its west side.
-set reference_y 6.0
-set reference_x [expr {$device_left + 3 * ($reference_length + 0.29) + 1.2}]
-finger_row bias_nref nfet_g5v0d10v5 $reference_x $reference_y $reference_finger $reference_length 6 1
-row_gates bias_nref 1 4
+# Two pairs of fingers to each device, each pair around its own drain, in the order ABBA
+# between two dummy fingers.
+set reference_y 8.5
+set reference_fingers [expr {2 * [llength $reference_order] + 2}]
+set reference_x [expr {46.0 + $reference_fingers * ($reference_length + 0.29) / 2.0}]
+finger_row bias_nref nfet_01v8 $reference_x $reference_y $reference_finger $reference_length $reference_fingers
+row_gates bias_nref 1 [expr {$reference_fingers - 2}]
 tie_gate bias_nref 0 0
-tie_gate bias_nref 5 6
+tie_gate bias_nref [expr {$reference_fingers - 1}] $reference_fingers
 gates_west bias_nref ibias
-columns_down bias_nref {0 1 3 5 6} vss
-column_up bias_nref 2 ibias 11.0
-column_up bias_nref 4 pref 12.0
-set ring_x [expr {[column_x bias_nref 0] - 0.67}]
-via_at 0 1 $ring_x $reference_y 0.3
-tap vss $ring_x $reference_y m1
+set sources [list 0 $reference_fingers]
+for {set i 1} {$i < $reference_fingers} {incr i 2} {
+    lappend sources $i
+}
+columns_down bias_nref [lsort -integer $sources] vss
+foreach device $reference_order k [lsearch -all $reference_order *] {
+    set net [dict get {ref ibias_d mir pref} $device]
+    column_up bias_nref [expr {2 * $k + 2}] $net [dict get {ibias_d 15.0 pref 16.0} $net]
+}
 
 # THIN NMOS
 set nmos_x 48.0
-ring p 42.5 14.0 58.0 78.5
-tap vss 42.8 14.3 m1
-tap vss 42.8 78.2 m1
-
-mos bias_noff nfet_01v8 $nmos_x 17.5 1.0 0.15 1
+mos bias_noff nfet_01v8 $nmos_x 20.0 1.0 0.15 1
 tap_mos bias_noff en_l ibias vss
-mos bias_cboff nfet_01v8 $nmos_x 22.0 1.0 0.15 1
+mos bias_cboff nfet_01v8 $nmos_x 24.5 1.0 0.15 1
 tap_mos bias_cboff en_l vb_cb vss
-mos bias_nen1 nfet_01v8 $nmos_x 26.5 1.0 0.15 1
+mos bias_nen1 nfet_01v8 $nmos_x 29.0 1.0 0.15 1
 tap_mos bias_nen1 en en_b vss
-mos bias_nen2 nfet_01v8 $nmos_x 31.5 3.0 0.15 1
+mos bias_nen2 nfet_01v8 $nmos_x 34.0 3.0 0.15 1
 tap_mos bias_nen2 en_b en_h vss
-mos bias_nen3 nfet_01v8 $nmos_x 37.5 4.0 0.15 4
+mos bias_nen3 nfet_01v8 $nmos_x 40.0 4.0 0.15 4
 tap_mos bias_nen3 en_h en_l vss
-mos bias_ncbr nfet_01v8_lvt $nmos_x 44.0 4.0 0.25 4
+mos bias_ncbr nfet_01v8_lvt $nmos_x 46.5 4.0 0.25 4
 tap_mos bias_ncbr rep_cb rep_cb rep_src
 
 # RESISTORS
-# The replica's two units in series leave both ends at the top, the filter sits beside them
-# with its ends a little higher and lower.
-resistor bias_rcbr 1p41 48.0 61.5 1.41 $replica_length 2 1
+# Each two-unit series pair leaves both its ends at the top. The filter sits between the
+# pairs with its ends a little higher and lower, and the reference pair's resistor lower down,
+# so that no two taps share a height.
+resistor bias_rcbr 1p41 48.0 64.0 1.41 $replica_length 2 1
 tap rep_src $::dev(bias_rcbr,left) [expr {$::dev(bias_rcbr,top) + 0.6}] m1
 tap vss $::dev(bias_rcbr,right) [expr {$::dev(bias_rcbr,top) - 0.6}] m1
-resistor bias_rcbf 1p41 53.0 63.5 1.41 $filter_length 1 0
+resistor bias_rcbf 1p41 53.0 66.0 1.41 $filter_length 1 0
 tap rep_cb $::dev(bias_rcbf,left) $::dev(bias_rcbf,top) m1
 tap vb_cb $::dev(bias_rcbf,left) $::dev(bias_rcbf,bottom) m1
+resistor bias_rn 0p69 58.5 60.0 0.69 $reference_resistor 2 1
+tap ibias $::dev(bias_rn,left) [expr {$::dev(bias_rn,top) + 0.6}] m1
+tap ibias_d $::dev(bias_rn,right) [expr {$::dev(bias_rn,top) - 0.6}] m1
 
 # PMOS
-# One n-well, an n-tap ring and tap strips between the groups, so every diffusion is within
-# 15 um of a tap.
+# One n-well, an n-tap ring and tap strips across it between the groups, so every diffusion is
+# within 15 um of a tap.
 set pmos_x 48.0
-rect nwell 42.0 80.0 75.0 181.0
-ring n 42.5 80.5 74.5 180.5
-tap vdd 42.8 80.8 m1
-tap vdd 42.8 180.2 m1
+rect nwell 42.0 84.0 116.0 161.6
+ring n 42.5 84.5 115.5 161.1
+tap vdd 42.8 84.8 m1
+tap vdd 42.8 160.8 m1
 
-mos bias_poff pfet_01v8_hvt $pmos_x 84.5 1.0 0.5 1
+mos bias_poff pfet_01v8_hvt $pmos_x 88.5 1.0 0.5 1
 tap_mos bias_poff en_h pref vdd
-mos bias_pen1 pfet_01v8_hvt $pmos_x 89.5 2.0 0.5 1
+mos bias_pen1 pfet_01v8_hvt $pmos_x 93.5 2.0 0.5 1
 tap_mos bias_pen1 en en_b vdd
-mos bias_pen2 pfet_01v8_hvt $pmos_x 95.0 4.0 0.5 2
+mos bias_pen2 pfet_01v8_hvt $pmos_x 99.0 4.0 0.5 2
 tap_mos bias_pen2 en_b en_h vdd
-mos bias_pen3 pfet_01v8_hvt [expr {$device_left + 4 * 0.79 + 0.6}] 102.0 5.0 0.5 8
+mos bias_pen3 pfet_01v8_hvt [expr {$device_left + 4 * 0.79 + 1.0}] 106.0 5.0 0.5 8
 tap_mos bias_pen3 en_h en_l vdd
+strip n 42.5 110.0 115.5 110.6
 
 # MIRROR ROW
 # Nine units of two fingers, each around its own drain column, with a dummy finger at each
 # end. The order puts every group's centroid within one unit of the reference's.
-set mirror_y 111.0
+set mirror_y 118.0
 set mirror_fingers [expr {2 * [llength $mirror_order] + 2}]
-set mirror_x [expr {$device_left + 1.5 + $mirror_fingers * ($mirror_length + 0.29) / 2.0}]
-finger_row bias_mirror pfet_01v8_hvt $mirror_x $mirror_y $mirror_finger $mirror_length $mirror_fingers
+set mirror_x [expr {46.0 + $mirror_fingers * ($mirror_length + 0.29) / 2.0}]
+finger_row bias_mirror pfet_01v8 $mirror_x $mirror_y $mirror_finger $mirror_length $mirror_fingers
 row_gates bias_mirror 1 [expr {$mirror_fingers - 2}]
 tie_gate bias_mirror 0 0
 tie_gate bias_mirror [expr {$mirror_fingers - 1}] $mirror_fingers
@@ -163,23 +176,22 @@ for {set i 1} {$i < $mirror_fingers} {incr i 2} {
 }
 columns_down bias_mirror [lsort -integer $sources] vdd
 set drain_net {cs ib_cs cb rep_cb cg ib_cg ref pref}
-set tracks {ib_cs 114.5 rep_cb 115.5 ib_cg 116.5 pref 117.5}
+set tracks {ib_cs 125.5 rep_cb 126.5 ib_cg 127.5 pref 128.5}
 foreach unit $mirror_order k [lsearch -all $mirror_order *] {
     set net [dict get $drain_net $unit]
     column_up bias_mirror [expr {2 * $k + 2}] $net [dict get $tracks $net]
 }
-strip n 42.5 119.5 74.5 120.1
-tap vdd 42.8 119.8 m1
+strip n 42.5 130.0 115.5 130.6
 
 # HEADER
-# Rows of 30 fingers, vdd on the lower straps and vdd_lo on the upper, each strap taken to its
+# Rows of 60 fingers, vdd on the lower straps and vdd_lo on the upper, each strap taken to its
 # bus by a wide tap with a via array. An n-tap strip across the ring after every second row
 # keeps the middle of the rows within 15 um of a tap.
 set header_pitch 7.5
-set header_x [expr {$device_left + $header_fingers * 0.79 / 2.0 + 0.6}]
+set header_x [expr {$device_left + $header_fingers * 0.79 / 2.0 + 1.0}]
 for {set k 0} {$k < $header_rows} {incr k} {
     set name bias_head$k
-    set y [expr {124.0 + $k * $header_pitch}]
+    set y [expr {134.5 + $k * $header_pitch}]
     mos $name pfet_01v8_hvt $header_x $y $header_finger 0.5 $header_fingers
     foreach tag {gt gb} {
         lassign $::dev($name,$tag) x1 y1 x2 y2
@@ -193,7 +205,7 @@ for {set k 0} {$k < $header_rows} {incr k} {
     }
     if {$k % 2 && $k < $header_rows - 1} {
         set sy [expr {$y + $header_pitch / 2.0}]
-        strip n 42.5 [expr {$sy - 0.3}] 74.5 [expr {$sy + 0.3}]
+        strip n 42.5 [expr {$sy - 0.3}] 115.5 [expr {$sy + 0.3}]
     }
 }
 

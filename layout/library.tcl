@@ -268,12 +268,13 @@ proc column_x {name i} {
     return [expr {$::row($name,left) + $i * $::row($name,pitch)}]
 }
 
-# metal 1 and via 1 over the upper (side 1) or lower (side -1) half of a column
-proc column_via {name i side} {
+# metal 1 and via 1 over the upper (side 1) or lower (side -1) half of a column, ending margin
+# short of the diffusion's edge
+proc column_via {name i side {margin 0.15}} {
     set cx [column_x $name $i]
     set y $::row($name,y)
     set inner [expr {$y + $side * 0.2}]
-    set outer [expr {$y + $side * ($::row($name,w) / 2.0 - 0.15)}]
+    set outer [expr {$y + $side * ($::row($name,w) / 2.0 - $margin)}]
     rect m1 [expr {$cx - 0.16}] $inner [expr {$cx + 0.16}] $outer
     rect via1 [expr {$cx - 0.13}] $inner [expr {$cx + 0.13}] $outer
 }

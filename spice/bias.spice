@@ -11,33 +11,40 @@ xpen3 en_l en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=8 ad=5.8 as=7.
 xnen3 en_l en_h vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * REFERENCE MIRROR
-* thick-oxide NMOS, so the path through the PMOS pull-up below stays off in sleep
-* two fingers each, side by side on one diffusion between two dummies
-xnref ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnmir pref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xndum0 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=0.725 pd=10.58 ps=5.29
-xndum1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=0.725 pd=10.58 ps=5.29
+* 40 um at L = 4, thin oxide: the pair matches to 0.7 % (sigma at ss, -40 C)
+* and xnmir stays saturated with pref down at 0.32 V there
+* each as two pairs of 10 um fingers, ABBA on one diffusion between two dummies
+xnref ibias_d ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xnmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xndum0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=1.45 pd=20.58 ps=10.29
+xndum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=1.45 pd=20.58 ps=10.29
+* xnref's drain sits 0.42 V below its gate, near xnmir's drain at pref, which
+* takes the pair's error at ss from -2.6 % to 0.3 %
+xrn0 ibias rn1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrn1 rn1 ibias_d vss sky130_fd_pr__res_high_po w=0.69 l=20
 * ibias floats in sleep once the bench lets go of it
 xnoff ibias en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS OUTPUT MIRRORS
-* 20 uA unit at L = 1 for matching, hvt for leakage
-* Every unit is two 4 um fingers around its drain, interdigitated in one row
-* on shared sources, with a dummy finger at each end.
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA unit of 24 um at L = 3, long enough that the outputs' lower drain
+* voltage costs at most 1.4 % at ss; at this length the regular device leaks
+* under 10 pA at ff, 85 C, so it needs no hvt
+* Every unit is two 12 um fingers around its own drain, interdigitated in one
+* row on shared sources with a dummy finger at each end.
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpoff pref en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcg ib_cg pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcg ib_cg pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * five units, 100 uA into M2's four-finger replica and its divider
-xpcs0 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcs1 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcs2 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcs3 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcs4 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs0 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpcs1 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpcs2 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpcs3 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpcs4 ib_cs pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 40 uA into the buffer replica
-xpcb0 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcb1 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdum0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xpdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xpcb0 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpcb1 rep_cb pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpdum0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=1.74 pd=24.58 ps=12.29
+xpdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=1.74 pd=24.58 ps=12.29
 * supply filter on the mirror gate
 xcref pref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -56,7 +63,7 @@ xncboff vb_cb en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * LO DOMAIN SLEEP SWITCH
 * 1200 um keeps vdd_lo above 1.65 V at ss while the drivers switch
-* eight rows of 30 fingers of 5 um
+* four rows of 60 fingers of 5 um
 xphead vdd_lo en_l vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1200 l=0.5 nf=240 ad=174 as=185.6 pd=1269.6 ps=1354.24
 * 20 pF decoupling on the LO domain
 * Twelve 28.75 um units give 20.05 pF in the kit's model, where the single
