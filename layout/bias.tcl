@@ -86,9 +86,9 @@ proc gates_west {row net} {
 edit bias
 
 # NMOS
-ring p 42.5 1.0 92.0 82.0
+ring p 42.5 1.0 92.0 87.0
 tap vss 42.8 1.3 m1
-tap vss 42.8 81.7 m1
+tap vss 42.8 86.7 m1
 
 # REFERENCE PAIR
 # Two pairs of fingers to each device, each pair around its own drain, in the order ABBA
@@ -121,22 +121,22 @@ mos bias_nen1 nfet_01v8 $nmos_x 29.0 1.0 0.15 1
 tap_mos bias_nen1 en en_b vss
 mos bias_nen2 nfet_01v8 $nmos_x 34.0 3.0 0.15 1
 tap_mos bias_nen2 en_b en_h vss
-mos bias_nen3 nfet_01v8 $nmos_x 40.0 4.0 0.15 4
+mos bias_nen3 nfet_01v8 $nmos_x 42.0 8.0 0.15 2 1.0 0.3
 tap_mos bias_nen3 en_h en_l vss
-mos bias_ncbr nfet_01v8_lvt $nmos_x 46.5 4.0 0.25 4
+mos bias_ncbr nfet_01v8_lvt $nmos_x 51.0 4.0 0.25 4
 tap_mos bias_ncbr rep_cb rep_cb rep_src
 
 # RESISTORS
 # Each two-unit series pair leaves both its ends at the top. The filter sits between the
 # pairs with its ends a little higher and lower, and the reference pair's resistor lower down,
 # so that no two taps share a height.
-resistor bias_rcbr 1p41 48.0 64.0 1.41 $replica_length 2 1
+resistor bias_rcbr 1p41 48.0 69.0 1.41 $replica_length 2 1
 tap rep_src $::dev(bias_rcbr,left) [expr {$::dev(bias_rcbr,top) + 0.6}] m1
 tap vss $::dev(bias_rcbr,right) [expr {$::dev(bias_rcbr,top) - 0.6}] m1
-resistor bias_rcbf 1p41 53.0 66.0 1.41 $filter_length 1 0
+resistor bias_rcbf 1p41 53.0 71.0 1.41 $filter_length 1 0
 tap rep_cb $::dev(bias_rcbf,left) $::dev(bias_rcbf,top) m1
 tap vb_cb $::dev(bias_rcbf,left) $::dev(bias_rcbf,bottom) m1
-resistor bias_rn 0p69 58.5 60.0 0.69 $reference_resistor 2 1
+resistor bias_rn 0p69 58.5 65.0 0.69 $reference_resistor 2 1
 tap ibias $::dev(bias_rn,left) [expr {$::dev(bias_rn,top) + 0.6}] m1
 tap ibias_d $::dev(bias_rn,right) [expr {$::dev(bias_rn,top) - 0.6}] m1
 
@@ -144,25 +144,25 @@ tap ibias_d $::dev(bias_rn,right) [expr {$::dev(bias_rn,top) - 0.6}] m1
 # One n-well, an n-tap ring and tap strips across it between the groups, so every diffusion is
 # within 15 um of a tap.
 set pmos_x 48.0
-rect nwell 42.0 84.0 116.0 161.6
-ring n 42.5 84.5 115.5 161.1
-tap vdd 42.8 84.8 m1
-tap vdd 42.8 160.8 m1
+rect nwell 42.0 89.0 116.0 166.6
+ring n 42.5 89.5 115.5 166.1
+tap vdd 42.8 89.8 m1
+tap vdd 42.8 165.8 m1
 
-mos bias_poff pfet_01v8_hvt $pmos_x 88.5 1.0 0.5 1
+mos bias_poff pfet_01v8_hvt $pmos_x 93.5 1.0 0.5 1
 tap_mos bias_poff en_h pref vdd
-mos bias_pen1 pfet_01v8_hvt $pmos_x 93.5 2.0 0.5 1
+mos bias_pen1 pfet_01v8_hvt $pmos_x 98.5 2.0 0.5 1
 tap_mos bias_pen1 en en_b vdd
-mos bias_pen2 pfet_01v8_hvt $pmos_x 99.0 4.0 0.5 2
+mos bias_pen2 pfet_01v8_hvt $pmos_x 104.0 4.0 0.5 2
 tap_mos bias_pen2 en_b en_h vdd
-mos bias_pen3 pfet_01v8_hvt [expr {$device_left + 4 * 0.79 + 1.0}] 106.0 5.0 0.5 8
+mos bias_pen3 pfet_01v8_hvt [expr {$device_left + 4 * 0.79 + 1.0}] 111.0 5.0 0.5 8
 tap_mos bias_pen3 en_h en_l vdd
-strip n 42.5 110.0 115.5 110.6
+strip n 42.5 115.0 115.5 115.6
 
 # MIRROR ROW
 # Nine units of two fingers, each around its own drain column, with a dummy finger at each
 # end. The order puts every group's centroid within one unit of the reference's.
-set mirror_y 118.0
+set mirror_y 123.0
 set mirror_fingers [expr {2 * [llength $mirror_order] + 2}]
 set mirror_x [expr {46.0 + $mirror_fingers * ($mirror_length + 0.29) / 2.0}]
 finger_row bias_mirror pfet_01v8 $mirror_x $mirror_y $mirror_finger $mirror_length $mirror_fingers
@@ -176,12 +176,12 @@ for {set i 1} {$i < $mirror_fingers} {incr i 2} {
 }
 columns_down bias_mirror [lsort -integer $sources] vdd
 set drain_net {cs ib_cs cb rep_cb cg ib_cg ref pref}
-set tracks {ib_cs 125.5 rep_cb 126.5 ib_cg 127.5 pref 128.5}
+set tracks {ib_cs 130.5 rep_cb 131.5 ib_cg 132.5 pref 133.5}
 foreach unit $mirror_order k [lsearch -all $mirror_order *] {
     set net [dict get $drain_net $unit]
     column_up bias_mirror [expr {2 * $k + 2}] $net [dict get $tracks $net]
 }
-strip n 42.5 130.0 115.5 130.6
+strip n 42.5 135.0 115.5 135.6
 
 # HEADER
 # Rows of 60 fingers, vdd on the lower straps and vdd_lo on the upper, each strap taken to its
@@ -191,7 +191,7 @@ set header_pitch 7.5
 set header_x [expr {$device_left + $header_fingers * 0.79 / 2.0 + 1.0}]
 for {set k 0} {$k < $header_rows} {incr k} {
     set name bias_head$k
-    set y [expr {134.5 + $k * $header_pitch}]
+    set y [expr {139.5 + $k * $header_pitch}]
     mos $name pfet_01v8_hvt $header_x $y $header_finger 0.5 $header_fingers
     foreach tag {gt gb} {
         lassign $::dev($name,$tag) x1 y1 x2 y2

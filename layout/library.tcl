@@ -82,7 +82,9 @@ proc port {name layer x1 y1 x2 y2} {
 # Fingers run in y. Gates are contacted at both ends and strapped by poly, li and metal 1
 # bars. The contact columns alternate between an upper (b) and a lower (a) metal 2 strap.
 # The generator interleaves its gate contacts below 0.26 um of length unless min_allc is 0.
-proc mos {name kind x y w l nf {extend 1.0}} {
+# margin is how far inside the diffusion the straps stop; a strap over 3 um wide needs 0.3 to
+# keep 0.28 um from the gate taps.
+proc mos {name kind x y w l nf {extend 1.0} {margin 0.15}} {
     set parent $::cell
     edit $name
     box values 0 0 0 0
@@ -117,7 +119,7 @@ proc mos {name kind x y w l nf {extend 1.0}} {
         }
     } else {
         set inner 0.2
-        set outer [expr {$w / 2.0 - 0.15}]
+        set outer [expr {$w / 2.0 - $margin}]
         for {set i 0} {$i <= $nf} {incr i} {
             set cx [expr {-$half + $i * $pitch}]
             if {$i % 2} {

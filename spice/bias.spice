@@ -8,7 +8,8 @@ xpen2 en_h en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 nf=2 ad=1.16 as=2.
 xnen2 en_h en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * en_l carries the header gate (about 5 pF), the LNA load gates and the clamps
 xpen3 en_l en_h vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xnen3 en_l en_h vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 8 um fingers: in 4 um fingers it leaked 1.3 nA more at ff, 85 C
+xnen3 en_l en_h vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * REFERENCE MIRROR
 * 40 um at L = 4, thin oxide: the pair matches to 0.7 % (sigma at ss, -40 C)
