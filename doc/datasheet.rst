@@ -19,10 +19,10 @@ TSPC divide-by-two take the 2 f_LO clock to I and Q, static gates form four
 non-overlapping 25 % phases, and tapered drivers serve the bank and the
 mixer apart. The LO path sits behind an hvt header that ``en`` opens.
 
-The lna with its bank, the mixer and the four buffers are drawn, and every
-chain bench simulates them from their extracted layouts. phgen and lodrv
-are drawn but stay schematics in the chain until their drivers are sized for
-the drawn wiring, and lodiv and the bias block are not drawn yet. The
+The lna with its bank, the mixer, the four buffers and the bias block are
+drawn, and every chain bench simulates them from their extracted layouts.
+phgen and lodrv are drawn but stay schematics in the chain until their
+drivers are sized for the drawn wiring, and lodiv is not drawn yet. The
 figures below name the netlists that made them.
 
 Ports

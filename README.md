@@ -68,7 +68,7 @@ texwur has no synthesized logic: the LO path (divider, phase gating and drivers)
 
 ## Blocks
 
-One leaf subcircuit a file in `spice/`. The top level `spice/texwur.spice` wires them and carries estimated wire loads (0.2 fF per um of route) on the nets between blocks. The lna, the mixer and the buffer are drawn (`layout/NAME.tcl`, see the layout notes in `doc/notes`) and every chain bench simulates their extracted netlists. phgen and lodrv are drawn and judged alone in `signoff/lo.toml`, but the chain still simulates their schematics, because the drivers must first be sized for the drawn wiring (LO layout note). lodiv and bias are not drawn yet.
+One leaf subcircuit a file in `spice/`. The top level `spice/texwur.spice` wires them and carries estimated wire loads (0.2 fF per um of route) on the nets between blocks. The lna, the mixer, the buffer and bias are drawn (`layout/NAME.tcl`, see the layout notes in `doc/notes`) and every chain bench simulates their extracted netlists. bias is also judged alone in `signoff/bias.toml`. phgen and lodrv are drawn and judged alone in `signoff/lo.toml`, but the chain still simulates their schematics, because the drivers must first be sized for the drawn wiring (LO layout note). lodiv is not drawn yet.
 
 | Block | Contents |
 |---|---|
@@ -78,7 +78,7 @@ One leaf subcircuit a file in `spice/`. The top level `spice/texwur.spice` wires
 | lodiv | clock receiver and TSPC divide-by-two giving I and Q |
 | phgen | NAND gates on an interlocked pair of gating clocks, forming four 25 % phases |
 | lodrv | tapered drivers for the bank (ph0 to ph3) and the mixer (mx0 to mx3), with sleep clamps |
-| bias | ibias mirror, enable buffers, the LO domain's sleep header |
+| bias | enable buffers, the ibias reference pair and the PMOS output mirrors (ib_cg, ib_cs and the buffers' replica current), the buffers' gate-bias replica with its filter, the LO domain's hvt sleep header with its decoupling |
 
 The background for the LNA, the N-path filter and the current-driven mixer is in Wideband CMOS Receivers (M. D. Fernandes and L. B. Oliveira, eds.), sections 4.1, 5.1 and 6.2 to 6.4.
 
