@@ -357,16 +357,24 @@ unless named otherwise.
      - The datasheet lacked what an integrator needs at the pins and did not
        say which blocks are drawn.
      - low
-     - The datasheet opens with the drawn blocks and has an interface table.
-       The clocks' input capacitance, ibias's compliance and en's threshold
-       are not measured yet and stand in the pending list.
-     - None yet; the pending list's datasheet row.
+     - The datasheet opens with the drawn blocks. An interface bench
+       (``datasheet/interface.sp``) measures the clocks' and en's input
+       capacitance from the charge of each edge, the ibias pin's voltage at
+       20 uA into the pin, and en's threshold on slow ramps, at tt, ss and
+       ff. The macro's size and pins wait for the assembled macro.
+     - ``tests/test_datasheet.py`` (known charges, thresholds and voltages,
+       both orders, cut and garbled records); the interface bench at tt, ss
+       and ff at 3ae046e, before the bias block was resized, so the ibias
+       figure is to be made again (pending list, datasheet row).
    * - R5.4
      - The datasheet's tables from runs were typed, not generated.
      - low
-     - None yet. The tables stay typed, each naming its run, and the item
-       stands in the pending list.
-     - None yet.
+     - ``make plots`` writes every table from a run as a CSV file under
+       ``doc/tables/``, naming its run, and the datasheet includes them.
+       ``make layout-plots`` draws each leaf with its blocks and pins named.
+     - ``tests/test_plots.py`` and ``tests/test_layout_plot.py`` (known
+       records in, known rows out, missing input fails), with their breaks
+       in ``tests/mutants.py``.
    * - R5.5
      - The model read 5 to 8 dB below the transistors at 50 to 100 MHz
        offset, where its out-of-band IIP3 is taken, because C_mx was read at
@@ -445,3 +453,23 @@ unless named otherwise.
      - front at ss, 85 C, 868 MHz read -8.85 dB (against -8.87 dB with
        pulse sources), the bench of e95e19b on the schematic mixer and
        buffers.
+   * - R6.1
+     - The bias block's first drawn sizes (thick-oxide NMOS pair of 10/2 um,
+       hvt PMOS units of 8/1 um) left pref at 0.28 V at ss, -40 C, so both
+       mirror pairs ran at unequal drain voltages and the outputs came out
+       7 to 8 % below their ratio without mismatch (10.3 % with it).
+     - high
+     - Thin-oxide NMOS pair of 40/4 um with a poly drop on the diode's
+       drain, regular PMOS units of 24/3 um (bias mirror ratio note). The
+       mirror settles later, so wake at ss, 433 MHz rose from 572 to 705 ns.
+     - Project row mirror_ratio of ``signoff/bias.toml`` (8 samples at tt,
+       ss and ff: worst 2.70, 2.38 and 3.77 % at cb99a37), sleep_own and
+       sleep_header at ff; the chain's wake row.
+   * - R6.2
+     - The crossings target read a lo_clock run as passing when any figure
+       ended in ``failures=0,``, which ``bank_failures=0,`` does, so the
+       48 and 52 % duty runs at 400 MHz (104 failing cycles) passed it.
+     - medium
+     - The target matches the total ``failures`` figure alone; the two
+       cases stand in the pending list for the rebuilt LO path.
+     - ``make crossings`` (crossings note, runs at 1c8e891).
