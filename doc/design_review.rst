@@ -472,4 +472,5 @@ unless named otherwise.
      - medium
      - The target matches the total ``failures`` figure alone; the two
        cases stand in the pending list for the rebuilt LO path.
-     - ``make crossings`` (crossings note, runs at 1c8e891).
+     - ``make crossings``, not run again since the change; the crossings
+       note gives the runs at 1c8e891 that showed the fault.
