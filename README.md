@@ -92,7 +92,7 @@ The main job runs the receiver bench at tt at 433 and 868 MHz without mismatch (
 make setup rx
 ```
 
-`make setup` makes a virtual environment in `.venv` with the packages of `requirements.txt`, and every target runs in it, so an externally managed python3 needs only its venv module. The tests are the measurement tests (pytest), the layouts (`make layout` writes `build/layout/NAME.gds` and its merged extraction for each drawn leaf) and `signoff run` on every configuration in `signoff/`:
+`make setup` makes a virtual environment in `.venv` with the packages of `requirements.txt`, and every target runs in it, so an externally managed python3 needs only its venv module. The tests are the measurement tests (pytest), the layouts (`make layout` writes `build/layout/NAME.gds` and its merged extraction for each drawn leaf) and `signoff run` on every configuration in `signoff/`. pytest and the configurations run side by side, and each prints its output when it ends:
 
 ```
 make setup test
