@@ -6,7 +6,7 @@ set mirror_order {cs cb cs cg ref cs cs cb cs}
 set reference_finger 10.0   ;# four fingers to each 40 um reference device
 set reference_length 4.0
 set reference_order {ref mir mir ref}
-set reference_resistor 20.0 ;# each of the two units on xnref's drain
+set reference_resistor 14.0 ;# each of the two units on xnref's drain
 set header_finger 5.0
 set header_fingers 60
 set header_rows 4

@@ -19,10 +19,12 @@ xnref ibias_d ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 
 xnmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xndum0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=1.45 pd=20.58 ps=10.29
 xndum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=1.45 pd=20.58 ps=10.29
-* xnref's drain sits 0.42 V below its gate, near xnmir's drain at pref, which
-* takes the pair's error at ss from -2.6 % to 0.3 %
-xrn0 ibias rn1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-xrn1 rn1 ibias_d vss sky130_fd_pr__res_high_po w=0.69 l=20
+* xnref's drain sits about 0.3 V below its gate, near xnmir's drain at pref.
+* 14 um units: with 20 um the drop starved xnref at ff with R high, 85 C
+* (outputs +9 % on the schematic), because the poly drop grows with R and
+* temperature while the gate voltage falls
+xrn0 ibias rn1 vss sky130_fd_pr__res_high_po w=0.69 l=14
+xrn1 rn1 ibias_d vss sky130_fd_pr__res_high_po w=0.69 l=14
 * ibias floats in sleep once the bench lets go of it
 xnoff ibias en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

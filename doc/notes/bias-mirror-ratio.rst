@@ -77,6 +77,42 @@ With the fix (extracted, commit cb99a37) the errors without mismatch are
 and +2.4 % at ff. The worst of eight samples is 2.7 % at tt, 2.4 % at ss and
 3.8 % at ff (layout note, figures).
 
+Crossing of transistors and passives
+------------------------------------
+
+A review run of the schematic with these sizes found the outputs +9.0 %
+(ib_cg, ib_cs) and +8.4 % (rep_cb) high at ff with R and C high, 1.9 V and
+85 C, without mismatch. The two 20 um poly units dropped 0.47 V there, at
+the high sheet resistance and its positive temperature coefficient, while
+xnref's gate sat lower than at any signoff corner, so xnref was pressed to
+the edge of triode (V_DS 0.15 V against V_DSAT 0.15 V). The signoff corners
+pair ff with low resistors, which is why the row did not see it.
+
+The units are now 14 um each, which the review's sweep of the length gave
+as +2.5 % at that crossing and -1.9 % at ss with R low and -40 C, without
+mismatch. The row mirror_ratio_crossings holds both crossings with eight
+samples. ``signoff run signoff/bias.toml`` on the drawn block with 14 um
+units (extracted) gave, worst of eight samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ratio error
+   * - tt
+     - 1.77 %
+   * - ss
+     - 3.32 %
+   * - ff
+     - 2.83 %
+   * - ff, R and C high (ff_rc_high)
+     - 3.41 %
+   * - ss, R and C low (ss_rc_low)
+     - 3.79 %
+
+Sleep current at ff, 1.9 V, 85 C was unchanged (0.26 nA of the block's own,
+0.59 nA through the header).
+
 Cost
 ----
 
