@@ -12,7 +12,11 @@ small breaks of the measurement code tried against the tests. R4.1 to R4.5
 came from the second cut's plan changes, worked by hand with single-device
 runs. R5.1 to R5.11 came from reading the third cut's netlists, decks and
 documents, from operating points at tt, ss and ff with twelve mismatch
-samples, and from trying the README's commands on a fresh clone.
+samples, and from trying the README's commands on a fresh clone. R6.1
+and R6.2 came from the bias block's own rows and from the crossing runs.
+R6.3 to R6.5 came from a review of the bias block's changed devices, from
+the specification and the changed plan only, worked by hand and with short
+bare ngspice runs of the block's schematic (nothing extracted, no chain).
 Tests are in ``tests/``; runs are benches of ``signoff/texwur.toml``
 unless named otherwise.
 
@@ -474,3 +478,36 @@ unless named otherwise.
        cases stand in the pending list for the rebuilt LO path.
      - ``make crossings``, not run again since the change; the crossings
        note gives the runs at 1c8e891 that showed the fault.
+   * - R6.3
+     - With 20 um poly units on the reference diode's drain, the outputs
+       read +9.0 % (ib_cg, ib_cs) and +8.4 % (rep_cb) against their ratio
+       at ff with R and C high, 1.9 V, 85 C, without mismatch (schematic):
+       the poly drop grows with R and temperature while xnref's gate falls,
+       so xnref reached the edge of triode.
+     - high
+     - The units are 14 um each, and the crossings of transistors and
+       passives are kept as a row.
+     - Project row mirror_ratio_crossings of ``signoff/bias.toml`` (8
+       samples at ff with R high and at ss with R low: worst 3.41 and
+       3.79 % on the extracted block at a534b67).
+   * - R6.4
+     - The wake budget's mirror line no longer holds: the bias block alone
+       at ss, -40 C brings ib_cg and ib_cs to 95 % at 240 ns after en
+       (54 ns with the first sizes), because xnmir's 20 uA slews about 5 pF
+       on pref by about 1 V.
+     - medium
+     - The budget is restated with about 300 ns for the mirrors and about
+       700 ns in all (plan changes). A start-up pull-down on pref was
+       proposed and is not built.
+     - The chain's wake row at every corner (705.5 ns at ss, 433 MHz with
+       the first bias resize).
+   * - R6.5
+     - The sleep rule names only thick-oxide and hvt devices, so the paths
+       through the regular 24/3 um PMOS units and the thin-oxide reference
+       pair break it as written, though they leak 8.1 pA and 75 pA at ff,
+       1.9 V, 85 C.
+     - low
+     - The rule admits pfet_01v8 at L of 3 um or more and nfet_01v8 at L of
+       4 um or more (plan changes).
+     - Project rows sleep_own and sleep_header of ``signoff/bias.toml`` and
+       the chain's sleep row.

@@ -157,3 +157,28 @@ review was held for it.
 - The rx bench also prints the baseband's DC offset and common mode, and
   three benches outside CI (sweep, supply, compression) give the datasheet's
   curves.
+
+The drawn bias block
+--------------------
+
+Drawing the bias block changed its devices, because its first sizes missed
+the ratio row at ss (bias mirror ratio note).
+
+- The reference pair is a thin-oxide nfet_01v8 of 40/4 um, common-centroid
+  between dummies, with two 14 um poly units on the diode's drain that set
+  its drain near the mirror's. The PMOS output units are regular pfet_01v8
+  of 24/3 um.
+- The sleep rule admits long thin-oxide devices as the low-leakage device
+  of a path: pfet_01v8 at L of 3 um or more and nfet_01v8 at L of 4 um or
+  more. A review run gave 8.1 pA for a 24/3 um pfet_01v8 at ff, 1.9 V and
+  85 C, junction included, and 75 pA for the 40/4 um nfet_01v8, against the
+  bias block's 20 nA share.
+- The mirror's gate carries about 5 pF more, and xnmir slews pref down by
+  about 1 V before the outputs conduct. The wake budget's mirror line grows
+  from 200 ns to about 300 ns at ss (the review's bare run of the block gave
+  240 ns to 95 % of the outputs), and its sum to about 700 ns. The chain's
+  wake bench at ss, 433 MHz gave 705.5 ns, before the drain units were
+  shortened.
+- The ibias pin sits near 0.66 V at tt rather than 1.06 V, so the
+  integrator's reference needs less compliance. It must still be switched
+  off in sleep, because the block grounds the pin there.
