@@ -67,12 +67,13 @@ Fix
   (ABBA) between dummies. It matches to 0.7 % sigma at ss and stays
   saturated with pref at 0.32 V. Two 20 um units of res_high_po (0.69 um)
   put xnref's drain 0.42 V below its gate, near xnmir's, which takes the
-  pair's error at ss from -2.6 % to 0.3 %.
+  pair's error at ss from -2.6 % to 0.3 %. They are now 14 um each (the
+  crossing below).
 - The PMOS units are regular pfet_01v8 of 24/3 um. At this length they leak
   under 10 pA at ff, 85 C, so they need no hvt, and their own
   channel-length error stays within 1.4 % at ss.
 
-With the fix (extracted, commit cb99a37) the errors without mismatch are
+With the 20 um units (extracted, commit cb99a37) the errors without mismatch are
 +1.1, +1.0 and +1.1 % at tt, -0.7, -1.1 and -0.7 % at ss, and +2.4, +2.2
 and +2.4 % at ff. The worst of eight samples is 2.7 % at tt, 2.4 % at ss and
 3.8 % at ff (layout note, figures).
@@ -92,7 +93,7 @@ The units are now 14 um each, which the review's sweep of the length gave
 as +2.5 % at that crossing and -1.9 % at ss with R low and -40 C, without
 mismatch. The row mirror_ratio_crossings holds both crossings with eight
 samples. ``signoff run signoff/bias.toml`` on the drawn block with 14 um
-units (extracted) gave, worst of eight samples:
+units (extracted, a534b67) gave, worst of eight samples:
 
 .. list-table::
    :header-rows: 1
