@@ -17,13 +17,9 @@ set unit_pitch [expr {$unit_side + 4.0}]
 set device_x 85.0
 set port_top 110.0
 
-
 # HELPERS
 source [file join [file dirname [info script]] library.tcl]
 
-# vias from metal level 'from' up to 'to' (0 is li) over one rectangle
-# tap strip with contacts and metal 1, 0.6 um wide
-# generators draw at the origin, so every device is a cell of its own
 # MOS DEVICE
 # Fingers run in y. Gates are contacted at both ends and strapped by poly, li and metal 1
 # bars. The contact columns alternate between an upper (b) and a lower (a) metal 2 strap.
@@ -146,17 +142,6 @@ proc bus_x {net} {
     return [expr {54.0 + 2.5 * [lsearch $::bus_order $net]}]
 }
 
-proc tap {net x y {from m2} {width 0.5}} {
-    set bx [bus_x $net]
-    if {$from eq "m1"} {
-        via_at 1 2 $x $y 0.3
-    }
-    set h [expr {$width / 2.0}]
-    rect m2 $bx [expr {$y - $h}] $x [expr {$y + $h}]
-    via_at 2 3 $bx $y 0.3
-    lappend ::taps($net) $y
-}
-
 proc tap_mos {name gate upper lower} {
     lassign $::dev($name,gt) x1 y1 x2 y2
     set gy [expr {($y1 + $y2) / 2.0}]
@@ -170,30 +155,6 @@ proc tap_mos {name gate upper lower} {
     }
 }
 
-# poly resistors in a row, wired in parallel or in series
-proc resistor {name kind x y w l units series} {
-    device $name res_high_po_$kind [list w $w l $l nx $units guard 0] $x $y
-    set pitch [expr {$w + 0.48}]
-    set top [expr {$y + $l / 2.0 + 1.0}]
-    set bottom [expr {$y - $l / 2.0 - 1.0}]
-    set left [expr {$x - ($units - 1) * $pitch / 2.0}]
-    set right [expr {$x + ($units - 1) * $pitch / 2.0}]
-    if {$series} {
-        for {set i 0} {$i < $units - 1} {incr i} {
-            set py [expr {$i % 2 ? $top : $bottom}]
-            set px [expr {$left + $i * $pitch}]
-            rect m1 $px [expr {$py - 0.3}] [expr {$px + $pitch}] [expr {$py + 0.3}]
-        }
-    } else {
-        foreach py [list $top $bottom] {
-            rect m1 $left [expr {$py - 0.3}] $right [expr {$py + 0.3}]
-        }
-    }
-    set ::dev($name,left) $left
-    set ::dev($name,right) $right
-    set ::dev($name,top) $top
-    set ::dev($name,bottom) $bottom
-}
 
 edit cbuf
 

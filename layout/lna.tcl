@@ -29,7 +29,6 @@ set slot_y 31.5
 set bank_slots 5            ;# 5 x 5 slots an arm, the switch in the corner slot
 set bank_edge [expr {$street + $bank_slots * $slot_x + 4.0}]
 
-
 # HELPERS
 source [file join [file dirname [info script]] library.tcl]
 
@@ -335,31 +334,6 @@ proc dummy_tie {x y offset} {
     rect m1 [expr {$dx - 0.15}] [expr {$y - 3.0}] [expr {$dx + 0.15}] [expr {$y + 1.99}]
     rect m2 [expr {$dx - 0.15}] [expr {$y - 3.0}] [expr {$dx + 0.15}] [expr {$y + 1.5}]
     via_at 1 2 $dx [expr {$y - 3.0}] 0.3
-}
-
-# poly resistors in a row, wired in parallel or in series
-proc resistor {name kind x y w l units series} {
-    device $name res_high_po_$kind [list w $w l $l nx $units guard 0] $x $y
-    set pitch [expr {$w + 0.48}]
-    set top [expr {$y + $l / 2.0 + 1.0}]
-    set bottom [expr {$y - $l / 2.0 - 1.0}]
-    set left [expr {$x - ($units - 1) * $pitch / 2.0}]
-    set right [expr {$x + ($units - 1) * $pitch / 2.0}]
-    if {$series} {
-        for {set i 0} {$i < $units - 1} {incr i} {
-            set py [expr {$i % 2 ? $top : $bottom}]
-            set px [expr {$left + $i * $pitch}]
-            rect m1 $px [expr {$py - 0.3}] [expr {$px + $pitch}] [expr {$py + 0.3}]
-        }
-    } else {
-        foreach py [list $top $bottom] {
-            rect m1 $left [expr {$py - 0.3}] $right [expr {$py + 0.3}]
-        }
-    }
-    set ::dev($name,left) $left
-    set ::dev($name,right) $right
-    set ::dev($name,top) $top
-    set ::dev($name,bottom) $bottom
 }
 
 # single-plate MIM units in a column, plates, strips and bottom plates joined

@@ -9,7 +9,6 @@ set gate_clocks {ckp ckn ckp ckn}
 set cell_bottom -1.0
 set cell_top 22.0
 
-
 # HELPERS
 source [file join [file dirname [info script]] library.tcl]
 
@@ -85,28 +84,6 @@ set bus_order {out mid ck sel vdd_lo vss}
 
 proc bus_x {net} {
     return [expr {-3.0 - 1.0 * [lsearch $::bus_order $net]}]
-}
-
-proc tap {net x y {from m2} {width 0.5}} {
-    set bx [bus_x $net]
-    if {$from eq "m1"} {
-        via_at 1 2 $x $y 0.3
-    }
-    set h [expr {$width / 2.0}]
-    rect m2 $bx [expr {$y - $h}] $x [expr {$y + $h}]
-    via_at 2 3 $bx $y 0.3
-    lappend ::taps($net) $y
-}
-
-proc tap_mos {name gate upper lower} {
-    foreach tag {gt gb} {
-        lassign $::dev($name,$tag) x1 y1 x2 y2
-        tap $gate [expr {$x1 + 0.25}] [expr {($y1 + $y2) / 2.0}] m1 0.4
-    }
-    foreach tag {b a} net [list $upper $lower] {
-        lassign $::dev($name,$tag) x1 y1 x2 y2
-        tap $net [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0}]
-    }
 }
 
 # GATE CELL
