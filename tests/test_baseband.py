@@ -9,6 +9,7 @@ import pytest
 
 from texwur import baseband
 from texwur.measure import MeasurementError
+from records import write_stimulus, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -25,18 +26,6 @@ OHMS = {("sw_p", 0): 15.0, ("sw_p", 1): 16.0, ("sw_p", 2): 17.0, ("sw_p", 3): 18
         ("sw_n", 0): 15.5, ("sw_n", 1): 16.5, ("sw_n", 2): 17.5, ("sw_n", 3): 18.5}
 # every output at its own level, so a wrong map reads a wrong drop
 LEVELS = {"i_p": 0.45, "i_n": 0.47, "q_p": 0.49, "q_n": 0.51}
-
-
-def write_wrdata(path, time, columns):
-    data = np.empty((time.size, 2 * len(columns)))
-    for k, column in enumerate(columns):
-        data[:, 2 * k] = time
-        data[:, 2 * k + 1] = column
-    np.savetxt(path, data, fmt="%.12e")
-
-
-def write_stimulus(folder, **values):
-    (folder / "stimulus.txt").write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
 
 
 def run_post(bench, folder, monkeypatch, capsys):

@@ -5,24 +5,13 @@ import pytest
 
 from texwur import benches, datasheet
 from texwur.measure import MeasurementError
+from records import write_stimulus, write_wrdata
 
 F_LO = 868e6
 F_IF, F_REJECT = 2e6, 20e6
 AMPLITUDE = 2e-3
 STOP, WINDOW = 1.3e-6, 1e-6
 STEP = 40e-12
-
-
-def write_wrdata(path, time, columns):
-    data = np.empty((time.size, 2 * len(columns)))
-    for k, column in enumerate(columns):
-        data[:, 2 * k] = time
-        data[:, 2 * k + 1] = column
-    np.savetxt(path, data, fmt="%.12e")
-
-
-def write_stimulus(folder, **values):
-    (folder / "stimulus.txt").write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
 
 
 def run_post(bench, folder, monkeypatch, capsys, vdd=1.8):

@@ -8,6 +8,7 @@ import pytest
 
 from texwur import bias
 from texwur.measure import MeasurementError
+from records import write_stimulus, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,18 +18,6 @@ STOP, WINDOW, STEP = 2e-6, 1e-6, 5e-9
 # known outputs: ib_cg 2 % high, ib_cs 5 % low, rep_cb 2.5 % high
 CURRENTS = {"cg": 1.02 * REFERENCE, "cs": 0.95 * 5 * REFERENCE, "cb": 1.025 * 2 * REFERENCE}
 CAL_CURRENT, CAL_DROP = 40e-6, 0.5
-
-
-def write_wrdata(path, time, columns):
-    data = np.empty((time.size, 2 * len(columns)))
-    for k, column in enumerate(columns):
-        data[:, 2 * k] = time
-        data[:, 2 * k + 1] = column
-    np.savetxt(path, data, fmt="%.12e")
-
-
-def write_stimulus(folder, **values):
-    (folder / "stimulus.txt").write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
 
 
 def settling(time, final):
