@@ -117,11 +117,12 @@ Results
 Every row of the specification is below with its typical figure at tt,
 1.8 V, 27 C, and its worst figure over its own corners and conditions (tt;
 ss at 1.7 V and -40 C; ff at 1.9 V and 85 C) with its margin. The chain's
-figures come from transistors with the lna, the mixer and the buffers
-extracted and the LO path and bias as schematics. The model rows come from
-the real-number model, whose parameters are taken from block simulations
-at the same corner. The crossing columns are empty, because the crossings
-have not been run again with the drawn mixer and buffers. The table is
+figures come from transistors with the lna, the mixer, the buffers and
+the bias block extracted and the LO path as schematics. The model rows come
+from the real-number model, whose parameters are taken from block
+simulations at the same corner. The crossing columns hold the worst of the
+crossing runs (``make crossings`` at 1c8e891, before the bias block was
+drawn and resized; the crossings note defines each crossing). The table is
 generated into ``doc/results.csv`` by ``make results`` from the values of
 the runs that it names, and the README's table is made from the same file.
 
@@ -322,11 +323,14 @@ Verification
 ------------
 
 CI (``.ci/run``) runs the tests, draws the leaves and runs ``signoff run``
-on every configuration, among them the chain and the lna alone: every row at tt, ss and ff, the mismatch
-samples, DRC and LVS of the lna, and the four planted faults. The CI run
-of ddeb77e on a clean clone ended SIGNOFF PASS for both in 23.6 minutes.
-The crossings, the curves above and the supply case are runs outside CI,
-named where they are used. We did not simulate the out-of-band IIP3 on
-transistors, mismatch beyond the eight samples at tt, or the chain with the
-LO path and bias extracted, which it simulates as schematics with estimated
-wire loads.
+on every configuration side by side: the chain (every row at tt, ss and ff,
+the mismatch samples and three planted faults), the lna alone with the
+bank_via fault, the mixer and buffers, the bias block and the LO leaves,
+each drawn leaf with DRC in both decks and LVS. The CI run of a534b67 on a
+clean clone ended SIGNOFF PASS for bias, baseband and lna and SIGNOFF OPEN
+for lo and texwur, with every open item in the pending list, in 26.4
+minutes. The crossings, the curves above and the supply case are runs
+outside CI, named where they are used. We did not simulate the out-of-band
+IIP3 on transistors in CI, mismatch beyond the eight samples, or the chain
+with the LO path extracted, which it simulates as schematics with
+estimated wire loads.

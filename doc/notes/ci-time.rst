@@ -323,6 +323,11 @@ fault included.
    * - front, ss, 85 C, 868 MHz, phases from the LO path
      - 2.9 CPU-min
      - the front bench of e95e19b onwards, which instances the whole top level
+   * - whole CI run (``.ci/run``)
+     - 26.4 min, 169 CPU-min
+     - clean clone of a534b67, HOME set to a new folder, 8 cores, with pytest and the five
+       configurations side by side and the bias block extracted; light editing beside it. The
+       chain's spec check took 1291 s and its faults 266 s, the lna's spec check 554 s.
    * - model bench, tt, 868 MHz
      - 4.1 min, 6.5 CPU-min
      - 8a7d512, the chain transient beside the block runs and the model, beside a crossing run and
