@@ -328,6 +328,15 @@ fault included.
      - clean clone of a534b67, HOME set to a new folder, 8 cores, with pytest and the five
        configurations side by side and the bias block extracted; light editing beside it. The
        chain's spec check took 1291 s and its faults 266 s, the lna's spec check 554 s.
+   * - whole CI run (``.ci/run``)
+     - 27.4 min, 176 CPU-min
+     - clean clone of 55a4a3d, HOME set to a new folder, 8 cores, nothing else running. Every
+       value of the chain configuration equal to the run of a534b67; its spec check took 1346 s
+       and its faults 268 s.
+   * - ``make setup rx`` on a fresh clone, empty HOME
+     - 3.1 min, 5.0 CPU-min
+     - 55a4a3d with the bias block extracted, the venv made, the layouts drawn and the two runs;
+       the printed table agrees with the README's
    * - model bench, tt, 868 MHz
      - 4.1 min, 6.5 CPU-min
      - 8a7d512, the chain transient beside the block runs and the model, beside a crossing run and
