@@ -61,12 +61,14 @@ Interface
 
 The table is written by ``make plots`` (``python3 -m texwur.plots``) into
 ``doc/tables/interface.csv``, and each row names the run that gave it. The
-interface bench (``datasheet/interface.sp``) instances the top level at tt,
-ss and ff with an 868 MHz LO. Its first transient runs the clocks and reads
-the charge that each clock source delivers on every edge, and the ibias pin's
-voltage while its reference is ramped through 20 uA at the pin. The second
-parks the clocks, takes ``en`` from vdd to 0 V and back over 20 us each way,
-reads ``en`` where the enable buffer's output ``en_l`` crosses vdd/2, and then
+two ibias rows' figures are withdrawn from the committed table until
+``make datasheet`` and ``make plots`` run again. The interface bench
+(``datasheet/interface.sp``) instances the top level at tt, ss and ff with
+an 868 MHz LO. Its first transient runs the clocks and reads the charge that
+each clock source delivers on every edge, and the ibias pin's voltage while
+its reference is ramped through 20 uA at the pin. The second parks the
+clocks, takes ``en`` from vdd to 0 V and back over 20 us each way, reads
+``en`` where the enable buffer's output ``en_l`` crosses vdd/2, and then
 reads the charge of six 1 ns edges of ``en``.
 
 .. csv-table::
@@ -78,7 +80,7 @@ reads the charge of six 1 ns edges of ``en``.
   source that pushes current from vdd must stay in regulation with only
   the headroom of the next row across it, whose least value over the
   corners is the compliance that the source needs. The pin is a
-  diode-connected thick-oxide NMOS, so the voltage rises with the current.
+  diode-connected NMOS, so the voltage rises with the current.
 - The two ``en`` thresholds differ because the first inverter of the enable
   buffer is weak near its switching point, so its output lags a ramp. The
   buffer has no hysteresis, and a faster ramp widens the gap. A CMOS driver
